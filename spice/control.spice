@@ -1,0 +1,118 @@
+* heath-clamp control
+.subckt control CLK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS
+
+* latch enables, open while CLK is low and no cycle runs
+* OPEN also waits for tap 4 to clear, so no new cycle can start while the end of
+* the last one still holds CYC reset.
+xopen OPEN CYC_BUF TAP4 CLK VDD VSS sg13g2_nor3_2
+xopendata OPEN_DATA CLK CYC_BUF VDD VSS sg13g2_nor2_2
+
+* input latches
+xlcs CS_Q CS OPEN VDD VSS sg13g2_dlhq_1
+xlwe WE_Q WE OPEN VDD VSS sg13g2_dlhq_1
+xwen WE_Q_N WE_Q VDD VSS sg13g2_inv_1
+xla0 AL0 A0 OPEN VDD VSS sg13g2_dlhq_1
+xla1 AL1 A1 OPEN VDD VSS sg13g2_dlhq_1
+xla2 AL2 A2 OPEN VDD VSS sg13g2_dlhq_1
+xla3 AL3 A3 OPEN VDD VSS sg13g2_dlhq_1
+xld0 DL0 D0 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld1 DL1 D1 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld2 DL2 D2 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld3 DL3 D3 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld4 DL4 D4 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld5 DL5 D5 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld6 DL6 D6 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld7 DL7 D7 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld8 DL8 D8 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld9 DL9 D9 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld10 DL10 D10 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld11 DL11 D11 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld12 DL12 D12 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld13 DL13 D13 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld14 DL14 D14 OPEN_DATA VDD VSS sg13g2_dlhq_1
+xld15 DL15 D15 OPEN_DATA VDD VSS sg13g2_dlhq_1
+
+* cycle start
+* START_N pulses low from the CLK edge until OPEN and its delayed copy have both
+* fallen. ARM_N rises with the first of them to open, so a new edge is accepted
+* as soon as the latches have reopened after a cycle.
+xarmdelay OPEN_DELAY OPEN VDD VSS sg13g2_dlygate4sd1_1
+xarm ARM_N OPEN OPEN_DELAY CS_Q VDD VSS sg13g2_o21ai_1
+xstart START_N ARM_N CLK VDD VSS sg13g2_nand2b_2
+
+* cycle state
+* CYC itself only feeds the SE and PRE_N drivers, everything slower hangs on CYC_BUF.
+xcyc CYC START_N CYC_N VDD VSS sg13g2_nand2_2
+xcycn CYC_N CYC END_N VDD VSS sg13g2_nand2_1
+xcycbuf CYC_BUF CYC VDD VSS sg13g2_buf_2
+
+* precharge release
+xpredrive PRE_DRIVE CYC VDD VSS sg13g2_inv_2
+xpren PRE_N PRE_DRIVE VDD VSS sg13g2_inv_8
+xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_1
+xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
+
+* sense enable, reads only
+* Two NAND and inverter pairs share the SE line, which gives a sharper edge
+* than one inv_16 behind a single nand2_2.
+xsedrivea SE_DRIVE_A CYC WE_Q_N VDD VSS sg13g2_nand2_2
+xsea SE SE_DRIVE_A VDD VSS sg13g2_inv_8
+xsedriveb SE_DRIVE_B CYC WE_Q_N VDD VSS sg13g2_nand2_2
+xseb SE SE_DRIVE_B VDD VSS sg13g2_inv_8
+xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_1
+xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_2
+xsen SE_N SE_N_BUF VDD VSS sg13g2_inv_8
+
+* timing chain
+* Each tap rises through its delay cells and the AND gate, and falls through the
+* AND gate alone as soon as the tap before it falls, so at the end of a cycle the
+* taps clear in order within a few gate delays.
+
+* tap 1, word-line enable on: clamp loops settle after SE
+xd1 DELAY1 CYC_BUF VDD VSS sg13g2_dlygate4sd1_1
+xtap1 TAP1 CYC_BUF DELAY1 VDD VSS sg13g2_and2_1
+
+* tap 2, sense amplifier enable
+* The word line to SAE interval is set by the number of cells here (four
+* dlygate4sd1 cells, about 0.19 ns each at ss).
+xd2a DELAY2_A TAP1 VDD VSS sg13g2_dlygate4sd1_1
+xd2b DELAY2_B DELAY2_A VDD VSS sg13g2_dlygate4sd1_1
+xd2c DELAY2_C DELAY2_B VDD VSS sg13g2_dlygate4sd1_1
+xd2d DELAY2 DELAY2_C VDD VSS sg13g2_dlygate4sd1_1
+xtap2 TAP2 TAP1 DELAY2 VDD VSS sg13g2_and2_2
+
+* tap 3, word-line enable off
+xd3a DELAY3 TAP2 VDD VSS sg13g2_dlygate4sd1_1
+xtap3 TAP3 TAP2 DELAY3 VDD VSS sg13g2_and2_1
+
+* tap 4, word line is low: enables off and cycle end
+xd4 DELAY4 TAP3 VDD VSS sg13g2_dlygate4sd1_1
+xtap4 TAP4 TAP3 DELAY4 VDD VSS sg13g2_and2_1
+
+* word-line enable
+xtap3n TAP3_N TAP3 VDD VSS sg13g2_inv_1
+xwlendrive WLEN_DRIVE TAP1 TAP3_N VDD VSS sg13g2_nand2_2
+xwlen WLEN WLEN_DRIVE VDD VSS sg13g2_inv_4
+
+* sense amplifier enable, reads only
+xsaedrivea SAE_DRIVE_A TAP2 WE_Q_N VDD VSS sg13g2_nand2_2
+xsaea SAE SAE_DRIVE_A VDD VSS sg13g2_inv_8
+xsaedriveb SAE_DRIVE_B TAP2 WE_Q_N VDD VSS sg13g2_nand2_2
+xsaeb SAE SAE_DRIVE_B VDD VSS sg13g2_inv_8
+xsaendrive SAE_N_DRIVE TAP2 WE_Q_N VDD VSS sg13g2_nand2_1
+xsaenbuf SAE_N_BUF SAE_N_DRIVE VDD VSS sg13g2_inv_2
+xsaen SAE_N SAE_N_BUF VDD VSS sg13g2_inv_8
+
+* write driver enable
+* WDE waits for PRE_N itself and drops at tap 4, and the cycle ends only once WDE
+* is seen low, so the precharge and the write driver never overlap.
+xtap4n TAP4_N TAP4 VDD VSS sg13g2_inv_1
+xwdedrive WDE_DRIVE CYC_BUF WE_Q PRE_N TAP4_N VDD VSS sg13g2_and4_1
+xwde WDE WDE_DRIVE VDD VSS sg13g2_buf_8
+xwdelow WDE_LOW WDE VDD VSS sg13g2_inv_1
+
+* cycle end
+xend END_N TAP4 WDE_LOW VDD VSS sg13g2_nand2_1
+.ends
