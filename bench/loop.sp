@@ -75,6 +75,9 @@ xdut bl blb bls blbs in inb se se_n vclamp vbn vbp vbc vdd 0 sense_stage
 cin in 0 1f
 cinb inb 0 1f
 xlatch in inb 0 q vdd 0 sense_latch
+* The latch's PMOS source node floats while SAE is low and stalls the cold
+* operating point, so it is held up through the resistance of its header.
+rhold_latch xlatch.ps vdd 1meg
 cq q 0 10f
 
 .control

@@ -103,6 +103,12 @@ CQ Q 0 10f
 .ic v(xcell14.q)=1.0 v(xcell14.qb)=0
 BSEARCH BLB_CELLS 0 I={ix}*max(0, min(1, v(WL15)/{vdd}))
 
+* The operating point does not converge from a blank guess with the control
+* block in place, so its cycle state is given as idle.
+.nodeset v(xcontrol.cyc)=0 v(xcontrol.cyc_buf)=0 v(xcontrol.cyc_n)={vdd} v(xcontrol.end_n)={vdd}
+.nodeset v(xcontrol.start_n)={vdd} v(xcontrol.open)={vdd}
+.nodeset v(xcontrol.tap1)=0 v(xcontrol.tap2)=0 v(xcontrol.tap3)=0 v(xcontrol.tap4)=0
+
 * wire estimates, as in the column
 CBL_FAR BL_CELLS 0 6f
 CBL_NEAR BL 0 6f
@@ -128,17 +134,17 @@ tran 10p 7n 0 20p
 meas tran t_sae when v(sae)=$&vhalf rise=1
 meas tran i_idle find i(vmbl) at=1.9n
 meas tran i_at_sae find i(vmbl) at=$&t_sae
-let const.i_cell = i_at_sae - i_idle
-meas tran q_alone find v(q) at=6.9n
-let i_cell_ua = const.i_cell*1e6
+let i_cell = i_at_sae - i_idle
+let i_cell_ua = i_cell*1e6
 print i_cell_ua
+meas tran q_alone find v(q) at=6.9n
 
 * R5: mirror drains beside the clamp level at SAE
 meas tran md_at_sae find v(xsense.md) at=$&t_sae
 meas tran mdb_at_sae find v(xsense.mdb) at=$&t_sae
 meas tran vclamp_at_sae find v(vclamp) at=$&t_sae
-compose mirror_devs values $&md_at_sae $&mdb_at_sae
-let mirror_drain_dev_mv = 1000*vecmax(abs(mirror_devs - vclamp_at_sae))
+compose mirror_drains values $&md_at_sae $&mdb_at_sae
+let mirror_drain_dev_mv = 1000*vecmax(abs(mirror_drains - vclamp_at_sae))
 print mirror_drain_dev_mv
 
 * The cell must win against nothing, otherwise the search below has no bracket.
@@ -146,25 +152,27 @@ if q_alone > vhalf
   echo Error: the cell alone read as a 1, so the search has no bracket
 end
 
-* bisection on the current that ties the latch, between 0 and three cell currents
-let const.low = 0
-let const.high = 3*const.i_cell
-let const.step = 0
-while const.step < 7
-  let const.middle = (const.low + const.high)/2
-  alterparam ix = $&const.middle
+* Bisection on the current that ties the latch, between 0 and three cell
+* currents. Shell variables carry the bracket, because every tran makes a new
+* plot and vectors stay behind in the old one.
+set cell = "$&i_cell"
+set low = 0
+let high = 3*i_cell
+set high = "$&high"
+repeat 7
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam ix = $middle
   reset
   tran 10p 7n 0 20p
   meas tran q_end find v(q) at=6.9n
   if q_end > vhalf
-    let const.high = const.middle
+    set high = $middle
   else
-    let const.low = const.middle
+    set low = $middle
   end
-  let const.step = const.step + 1
 end
-let tie = (const.low + const.high)/2
-let offset_pct = 100*(tie - const.i_cell)/const.i_cell
+let offset_pct = 100*(($low + $high)/2 - $cell)/$cell
 print offset_pct
 .endc
 .end
