@@ -7,9 +7,9 @@
 .include ../build/xschem/write_driver.spice
 .include ../build/xschem/sense_latch.spice
 
-* The operating point of the closed loops fails cold without a path from
-* every node, so each node gets a 1 Tohm shunt.
-.option rshunt=1e12
+* The cold operating point of the closed loops stalls on nodes that only
+* leakage defines, so every node gets a 1 Gohm shunt (1 nA at 1 V).
+.option rshunt=1e9
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -70,14 +70,14 @@ vinjectb injectb 0 dc 0 ac 1
 
 xdut bl blb bls blbs in inb se se_n vclamp vbn vbp vbc vdd 0 sense_stage
 
+* start near the clamp point
+.nodeset v(bl)={vdd-0.25} v(blb)={vdd-0.25} v(bls)={vdd-0.25} v(blbs)={vdd-0.25}
+
 
 * latch held in equalisation
 cin in 0 1f
 cinb inb 0 1f
 xlatch in inb 0 q vdd 0 sense_latch
-* The latch's PMOS source node floats while SAE is low and stalls the cold
-* operating point, so it is held up through the resistance of its header.
-rhold_latch xlatch.ps vdd 1meg
 cq q 0 10f
 
 .control

@@ -4,10 +4,11 @@
 + WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS
 
 * latch enables, open while CLK is low and no cycle runs
-* OPEN also waits for tap 4 to clear, so no new cycle can start while the end of
-* the last one still holds CYC reset.
-xopen OPEN CYC_BUF TAP4 CLK VDD VSS sg13g2_nor3_2
-xopendata OPEN_DATA CLK CYC_BUF VDD VSS sg13g2_nor2_2
+* BUSY also covers tap 4, so no new cycle can start while the end of the last
+* one still holds CYC reset.
+xbusy BUSY CYC_FAST TAP4 VDD VSS sg13g2_or2_1
+xopen OPEN CLK BUSY VDD VSS sg13g2_nor2_2
+xopendata OPEN_DATA CLK CYC_FAST VDD VSS sg13g2_nor2_2
 
 * input latches
 xlcs CS_Q CS OPEN VDD VSS sg13g2_dlhq_1
@@ -43,10 +44,11 @@ xarm ARM_N OPEN OPEN_DELAY CS_Q VDD VSS sg13g2_o21ai_1
 xstart START_N ARM_N CLK VDD VSS sg13g2_nand2b_2
 
 * cycle state
-* CYC itself only feeds the SE and PRE_N drivers, everything slower hangs on CYC_BUF.
+* CYC only drives the latch loop, the enable drivers and two buffers. CYC_FAST
+* takes the few loads that decide how soon the latches reopen after a cycle.
 xcyc CYC START_N CYC_N VDD VSS sg13g2_nand2_2
 xcycn CYC_N CYC END_N VDD VSS sg13g2_nand2_1
-xcycbuf CYC_BUF CYC VDD VSS sg13g2_buf_2
+xcycfast CYC_FAST CYC VDD VSS sg13g2_buf_2
 
 * precharge release
 xpredrive PRE_DRIVE CYC VDD VSS sg13g2_inv_2
@@ -66,34 +68,41 @@ xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_2
 xsen SE_N SE_N_BUF VDD VSS sg13g2_inv_8
 
 * timing chain
-* Each tap rises through its delay cells and the AND gate, and falls through the
-* AND gate alone as soon as the tap before it falls, so at the end of a cycle the
-* taps clear in order within a few gate delays.
+* Every tap has CYC_BUF on one input, so all of them clear one gate after the
+* cycle ends. The delay stages of tap 2 are AND gates for the same reason: a
+* plain delay line would still carry the last cycle's pulse when the next one
+* starts at the minimum period.
+xcycbuf CYC_BUF CYC VDD VSS sg13g2_buf_4
 
 * tap 1, word-line enable on: clamp loops settle after SE
-xd1 DELAY1 CYC_BUF VDD VSS sg13g2_dlygate4sd1_1
-xtap1 TAP1 CYC_BUF DELAY1 VDD VSS sg13g2_and2_1
+xd1 DELAY1 CYC_BUF VDD VSS sg13g2_buf_1
+xtap1 TAP1 DELAY1 CYC_BUF VDD VSS sg13g2_and2_2
 
 * tap 2, sense amplifier enable
-* The word line to SAE interval is set by the number of cells here (four
-* dlygate4sd1 cells, about 0.19 ns each at ss).
-xd2a DELAY2_A TAP1 VDD VSS sg13g2_dlygate4sd1_1
-xd2b DELAY2_B DELAY2_A VDD VSS sg13g2_dlygate4sd1_1
-xd2c DELAY2_C DELAY2_B VDD VSS sg13g2_dlygate4sd1_1
-xd2d DELAY2 DELAY2_C VDD VSS sg13g2_dlygate4sd1_1
-xtap2 TAP2 TAP1 DELAY2 VDD VSS sg13g2_and2_2
+* The word line to SAE interval is set by the number of stages here (nine
+* and2 stages, about 0.11 ns each at ss).
+xs2a STAGE2_A TAP1 CYC_BUF VDD VSS sg13g2_and2_1
+xs2b STAGE2_B STAGE2_A CYC_BUF VDD VSS sg13g2_and2_1
+xs2c STAGE2_C STAGE2_B CYC_BUF VDD VSS sg13g2_and2_1
+xs2d STAGE2_D STAGE2_C CYC_BUF VDD VSS sg13g2_and2_1
+xs2e STAGE2_E STAGE2_D CYC_BUF VDD VSS sg13g2_and2_1
+xs2f STAGE2_F STAGE2_E CYC_BUF VDD VSS sg13g2_and2_1
+xs2g STAGE2_G STAGE2_F CYC_BUF VDD VSS sg13g2_and2_1
+xs2h STAGE2_H STAGE2_G CYC_BUF VDD VSS sg13g2_and2_1
+xtap2 TAP2 STAGE2_H CYC_BUF VDD VSS sg13g2_and2_2
 
 * tap 3, word-line enable off
-xd3a DELAY3 TAP2 VDD VSS sg13g2_dlygate4sd1_1
-xtap3 TAP3 TAP2 DELAY3 VDD VSS sg13g2_and2_1
+xs3 STAGE3 TAP2 CYC_BUF VDD VSS sg13g2_and2_1
+xtap3 TAP3 STAGE3 CYC_BUF VDD VSS sg13g2_and2_1
 
 * tap 4, word line is low: enables off and cycle end
 xd4 DELAY4 TAP3 VDD VSS sg13g2_dlygate4sd1_1
-xtap4 TAP4 TAP3 DELAY4 VDD VSS sg13g2_and2_1
+xtap4 TAP4 DELAY4 TAP3 CYC_FAST VDD VSS sg13g2_and3_1
 
 * word-line enable
+* CYC_BUF in the NAND keeps WLEN low while the taps clear.
 xtap3n TAP3_N TAP3 VDD VSS sg13g2_inv_1
-xwlendrive WLEN_DRIVE TAP1 TAP3_N VDD VSS sg13g2_nand2_2
+xwlendrive WLEN_DRIVE TAP1 TAP3_N CYC_BUF VDD VSS sg13g2_nand3_1
 xwlen WLEN WLEN_DRIVE VDD VSS sg13g2_inv_4
 
 * sense amplifier enable, reads only
@@ -106,11 +115,14 @@ xsaenbuf SAE_N_BUF SAE_N_DRIVE VDD VSS sg13g2_inv_2
 xsaen SAE_N SAE_N_BUF VDD VSS sg13g2_inv_8
 
 * write driver enable
-* WDE waits for PRE_N itself and drops at tap 4, and the cycle ends only once WDE
-* is seen low, so the precharge and the write driver never overlap.
-xtap4n TAP4_N TAP4 VDD VSS sg13g2_inv_1
-xwdedrive WDE_DRIVE CYC_BUF WE_Q PRE_N TAP4_N VDD VSS sg13g2_and4_1
-xwde WDE WDE_DRIVE VDD VSS sg13g2_buf_8
+* WDE waits for PRE_N itself and drops one delay cell after tap 4, and the cycle
+* ends only once WDE is seen low, so the precharge and the write driver never
+* overlap.
+xwriteon WRITE_ON PRE_N WE_Q CYC_FAST VDD VSS sg13g2_and3_1
+xwdeoff WDE_OFF TAP4 VDD VSS sg13g2_dlygate4sd1_1
+xtap4n TAP4_N WDE_OFF VDD VSS sg13g2_inv_1
+xwdedrive WDE_DRIVE WRITE_ON TAP4_N VDD VSS sg13g2_nand2_2
+xwde WDE WDE_DRIVE VDD VSS sg13g2_inv_8
 xwdelow WDE_LOW WDE VDD VSS sg13g2_inv_1
 
 * cycle end

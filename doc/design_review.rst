@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of heath-clamp was reviewed before any design work, by reviewers who
+saw only the requirements and the plan. Each finding below was worked by hand
+from the kit's models and Liberty. A second reading of the plan added the cases
+C1 to C4. The table gives each failing case, its severity, what the first cut
+does about it and the test or run that covers it, with the outcome at the first
+cut. Outcomes name the run that made them; a case whose run has not been made
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and outcome at the first cut
+   * - R1
+     - ss, 1.08 V, -40 C: SE rises with the feed gates at VDD behind a closed
+       precharge, so the loop is still 0.25 V short when WL rises and the
+       '0' bitline falls 110 to 400 mV.
+     - high
+     - Feed gates and the amplifier's diode node are parked at VBP (a feed-sized
+       diode carrying one bleed current) while SE is low, and the feed is cut
+       at its source. The precharge opens with SE.
+     - access bench, read from the disabled state, bitline_excursion at every
+       corner. Outcome: see the excursion row below.
+   * - R2
+     - tt: a bleed of a tenth of the cell current makes the '0'-side feed swing
+       its current 17.7 times, and the bitline falls 96 mV or more.
+     - high
+     - Bleed of 15 uA, about half the ss cell current of 32 uA.
+     - access bench at every corner, loop bench on the bleed-only side.
+   * - R3
+     - ff, 1.32 V, 105 C: the feed gate is slew-limited at word-line rise and
+       the bitline falls about 95 mV.
+     - high
+     - Feed sized for the ff cell current at 0.23 V across it, tails of 40 uA
+       each, Miller compensation from BL to the feed gate so the feed answers
+       a bitline step at once.
+     - access bench at ff and fs (bitline_excursion).
+   * - R4
+     - ff: precharge release kicks the bitlines up 100 to 145 mV per um of
+       switch width, and the bleed-only side recovers slowly.
+     - high
+     - Dummies of half the switch and equaliser width, driven in antiphase,
+       release on the SE edge. The switches are 1 um, not minimum, because the
+       restore after a write needs them.
+     - precharge run on a 20 fF bitline at ff: 7.1 mV peak kick. Access bench
+       prints the '1'-side excursion.
+   * - R5
+     - ss offset run: both mirrors reach 0.93 V before SAE, leave saturation,
+       and the latch decides on its own offset.
+     - high
+     - The latch pair is shorted and loaded as two diodes until SAE, which
+       bounds its common mode near 0.45 V, and each mirror drain is held near
+       the clamp level by a PMOS cascode biased from VCLAMP.
+     - offset bench prints mirror_drain_dev_mv at SAE.
+   * - R6
+     - ss, SE rising: 32 tails and bleeds kick VBN 50 to 95 mV.
+     - medium
+     - Tails and bleeds switched at their drains, 5.5 pF of MOS decoupling on
+       VBN and 6.2 pF on VCLAMP.
+     - access bench prints vbn_dev_mv, macro bench runs from power-up.
+   * - R7
+     - ss write: WDE with the precharge still closed draws about 3 mA from
+       VCLAMP. At the end of a read SE falling before WL leaves the cell on an
+       unfed bitline.
+     - medium
+     - The control raises WDE only once PRE_N is high, ends the cycle only once
+       WDE is low, and drops SE, SAE and PRE_N after the word line is below
+       0.3 V.
+     - macro bench prints vclamp_min_v and vclamp_charge_per_write_pc; access
+       bench measures the excursion over the whole read cycle.
+   * - R8
+     - ss: input flip-flops put SE at 0.8 ns and WL at 0.87 ns, leaving the
+       loops 0.07 ns.
+     - medium
+     - Input latches transparent while CLK is low, the cycle state set from the
+       CLK edge through a NAND latch.
+     - access bench at ss, -40 and 105 C (read_access).
+   * - R9
+     - The 96-cycle whole-macro run takes 55 minutes to hours.
+     - high
+     - A four-cycle pilot was timed at ss (README). The full run would take
+       about 100 minutes, so the macro bench runs four whole-macro decks of four
+       words each side by side and adds their bits.
+     - pilot record in the README, macro bench at every corner.
+   * - R10
+     - ff: the feed's gm differs 7.5 times between the sides, so one zero
+       cannot give both 60 degrees.
+     - medium
+     - Larger bleed (15 uA) narrows the spread. The compensation node sits at
+       bias between reads because FG is parked at VBP.
+     - loop bench on both sides at every corner, worse side reported.
+   * - R11
+     - No configuration judges the drawn slice.
+     - high
+     - Comes with the layout: signoff/column.toml of kind analog.
+     - Not built yet, listed in signoff/pending.
+   * - R12
+     - IBN alone is twice the standby stretch limit.
+     - low
+     - Standby is defined with IBN off. VBN needs about 0.5 us after IBN
+       returns before the first read.
+     - standby bench with IBN off, at ff.
+   * - C1
+     - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
+       still high, a second word line rises.
+     - high
+     - The latches open only while CLK is low and no cycle runs, and every
+       enable hangs on the cycle state, never on the level of CLK.
+     - control bench, short-clock case.
+   * - C2
+     - Access and excursion measured only from the disabled state; a write
+       leaves one bitline at 0 V and a read leaves the feed gates away from
+       VBP.
+     - high
+     - The access bench reads after a write of the opposite data into another
+       word and after a read of the other data, as well as from the disabled
+       state, and reports the worst.
+     - access bench, reads 2 to 6.
+   * - C3
+     - The offset bench could integrate longer than the macro does.
+     - medium
+     - The offset bench contains the control block and the row decoder, so
+       WL, SE and SAE come with their own intervals at the corner.
+     - offset bench.
+   * - C4
+     - No setup or hold time between the macro and the logic that drives it.
+     - medium
+     - Setup and hold of A, D, WE and CS are measured on the control block at
+       each corner and listed with the pins in the README. The model's timing
+       checks and the controller's output delays come with the model and the
+       flow.
+     - control bench; the model and flow parts are listed in signoff/pending.
