@@ -9,26 +9,26 @@ T {EN sits at the top of each NAND3 stack because in the gated copy it is the la
 
 T {complements of A and B} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives two NAND3 inputs} 60 -250 0 0 0.2 0.2 {}
+T {complement: two NAND3 inputs, off the critical path} 60 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=A_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 60 40 0 0 0.2 0.2 {}
+T {balanced against the 2u pull-up} 60 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=A}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=A_N}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -200 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives two NAND3 inputs} 310 -250 0 0 0.2 0.2 {}
+T {complement: two NAND3 inputs, off the critical path} 310 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 230 -200 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 270 -230 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 270 -200 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 270 -170 0 1 {name=l12 lab=B_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=MBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 310 40 0 0 0.2 0.2 {}
+T {balanced against the 2u pull-up} 310 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 230 0 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 270 -30 0 1 {name=l14 lab=B_N}
 C {lab_pin.sym} 270 0 0 1 {name=l15 lab=VSS}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 820 -230 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 820 -170 0 1 {name=l24 lab=P0_N}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M0P3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pull-ups: NAND3 rise within the output inverter's fall} 600 -270 0 0 0.2 0.2 {}
+T {pull-ups: line off within 0.2 ns of EN falling at ss} 600 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 -200 0 0 {name=l25 lab=EN}
 C {lab_pin.sym} 1020 -230 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1020 -170 0 1 {name=l28 lab=P0_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M0N3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {stack of three: 1.5 times the single-device width} 660 -60 0 0 0.2 0.2 {}
+T {stack of three: line on about 0.15 ns after EN at ss} 660 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 0 0 0 {name=l29 lab=EN}
 C {lab_pin.sym} 620 -30 0 1 {name=l30 lab=P0_N}
 C {lab_pin.sym} 620 0 0 1 {name=l31 lab=VSS}
@@ -68,13 +68,13 @@ C {lab_pin.sym} 620 270 0 1 {name=l38 lab=P0_S2}
 C {lab_pin.sym} 620 300 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 620 330 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M0OP l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {drives four word-line drivers and the line} 1260 -250 0 0 0.2 0.2 {}
+T {four wl_driver inputs and 10 fF of line, 80 ps edge at ss} 1260 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 -200 0 0 {name=l41 lab=P0_N}
 C {lab_pin.sym} 1220 -230 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1220 -200 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1220 -170 0 1 {name=l44 lab=P0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M0ON l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half the PMOS width} 1260 40 0 0 0.2 0.2 {}
+T {falling edge matched to the rise} 1260 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 0 0 0 {name=l45 lab=P0_N}
 C {lab_pin.sym} 1220 -30 0 1 {name=l46 lab=P0}
 C {lab_pin.sym} 1220 0 0 1 {name=l47 lab=VSS}

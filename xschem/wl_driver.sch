@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 220 0 1 {name=l16 lab=VSS}
 
 T {word-line inverter} 450 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -160 0 0 {name=MOP l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {32 access gates and 12 fF: WL at 50 % in 0.11 ns at ss} 510 -210 0 0 0.2 0.2 {}
+T {32 access gates and 12 fF: WL at 50 % 0.10 ns after PB at ss} 510 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 430 -160 0 0 {name=l17 lab=WL_N}
 C {lab_pin.sym} 470 -190 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 470 -160 0 1 {name=l19 lab=VDD}
