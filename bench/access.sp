@@ -101,6 +101,36 @@ compose excursions values $&bl_side_excursion_mv $&blb_side_excursion_mv
 let bl_excursion_mv = vecmax(excursions)
 print bl_excursion_mv bl_side_excursion_mv blb_side_excursion_mv
 
+* where each read's worst excursion falls: its size, and its time after the
+* clock edge that starts the read
+let dev = 1000*(bl_dev + blb_dev + abs(bl_dev - blb_dev))/2
+let tend = tread1 + tperiod
+meas tran exc_read1_mv max dev from=$&tread1 to=$&tend
+meas tran at_read1 max_at dev from=$&tread1 to=$&tend
+let tend = tread2 + tperiod
+meas tran exc_read2_mv max dev from=$&tread2 to=$&tend
+meas tran at_read2 max_at dev from=$&tread2 to=$&tend
+let tend = tread3 + tperiod
+meas tran exc_read3_mv max dev from=$&tread3 to=$&tend
+meas tran at_read3 max_at dev from=$&tread3 to=$&tend
+let tend = tread4 + tperiod
+meas tran exc_read4_mv max dev from=$&tread4 to=$&tend
+meas tran at_read4 max_at dev from=$&tread4 to=$&tend
+let tend = tread5 + tperiod
+meas tran exc_read5_mv max dev from=$&tread5 to=$&tend
+meas tran at_read5 max_at dev from=$&tread5 to=$&tend
+let tend = tread6 + tperiod
+meas tran exc_read6_mv max dev from=$&tread6 to=$&tend
+meas tran at_read6 max_at dev from=$&tread6 to=$&tend
+let exc_at_read1_ns = 1e9*(at_read1 - tread1)
+let exc_at_read2_ns = 1e9*(at_read2 - tread2)
+let exc_at_read3_ns = 1e9*(at_read3 - tread3)
+let exc_at_read4_ns = 1e9*(at_read4 - tread4)
+let exc_at_read5_ns = 1e9*(at_read5 - tread5)
+let exc_at_read6_ns = 1e9*(at_read6 - tread6)
+print exc_read1_mv exc_read2_mv exc_read3_mv exc_read4_mv exc_read5_mv exc_read6_mv
+print exc_at_read1_ns exc_at_read2_ns exc_at_read3_ns exc_at_read4_ns exc_at_read5_ns exc_at_read6_ns
+
 * bias deviation over the same cycles, from the idle value before the first read
 meas tran vbn_idle find v(ibn) at=$&tstart
 meas tran vclamp_idle find v(vclamp) at=$&tstart

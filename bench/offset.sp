@@ -1,6 +1,6 @@
 * heath-clamp sense offset: a cell on BL against a searched current on BLB, timed by the control block
 .param vdd=1.2
-.param ix=0
+.param ratio=0
 .include ../spice/control.spice
 .include ../spice/row_decoder.spice
 .include ../spice/bias.spice
@@ -71,8 +71,10 @@ XCELL11 BL_CELLS BLB_CELLS WL11 VDD 0 bitcell
 XCELL12 BL_CELLS BLB_CELLS WL12 VDD 0 bitcell
 XCELL13 BL_CELLS BLB_CELLS WL13 VDD 0 bitcell
 XCELL14 BL_CELLS BLB_CELLS WL14 VDD 0 bitcell
-XCELL15 BL_CELLS BLB_CELLS WL15 VDD 0 bitcell
+XCELL15 BL_CELL15 BLB_CELLS WL15 VDD 0 bitcell
 VMBL BL BL_CELLS 0
+* the selected cell's own current, without the bitline's charging current
+VMCELL BL_CELLS BL_CELL15 0
 VMBLB BLB BLB_CELLS 0
 XPRE BL BLB PRE_N PRE VCLAMP VDD precharge
 XWD BL BLB DL15 WDE VDD 0 write_driver
@@ -82,9 +84,12 @@ VLOAD VLOAD 0 {vdd}
 XQLOAD QL Q VLOAD 0 sg13g2_inv_1
 CQ Q 0 10f
 
-* The selected cell holds a 0, so it draws from BL. The searched current draws
-* from BLB in step with the word line, as a cell would. The other cells hold a
-* 1, so their leakage also falls on BLB, against the cell.
+* The selected cell holds a 0, so it draws from BL. The searched current on BLB
+* is a copy of that cell's own current, scaled by ratio, so both sides see the
+* same word-line edge and the tie falls at ratio 1 in a perfect sense stage.
+* The copy is taken at the cell, so it leaves out the current that charges the
+* bitline. The other cells hold a 1, so their leakage also falls on BLB,
+* against the cell.
 .ic v(xcell15.q)=0 v(xcell15.qb)=1.0
 .ic v(xcell0.q)=1.0 v(xcell0.qb)=0
 .ic v(xcell1.q)=1.0 v(xcell1.qb)=0
@@ -101,7 +106,7 @@ CQ Q 0 10f
 .ic v(xcell12.q)=1.0 v(xcell12.qb)=0
 .ic v(xcell13.q)=1.0 v(xcell13.qb)=0
 .ic v(xcell14.q)=1.0 v(xcell14.qb)=0
-BSEARCH BLB_CELLS 0 I={ix}*max(0, min(1, v(WL15)/{vdd}))
+BSEARCH BLB_CELLS 0 I={ratio}*i(VMCELL)
 
 * The operating point does not converge from a blank guess with the control
 * block in place, so its cycle state is given as idle.
@@ -130,14 +135,14 @@ CL_WL15 WL15 0 30f
 set num_threads=1
 
 * the cell alone: its current at SAE, less the leakage of the idle column
-tran 10p 7n 0 20p
+tran 10p 5n 0 50p
 meas tran t_sae when v(sae)=$&vhalf rise=1
 meas tran i_idle find i(vmbl) at=1.9n
 meas tran i_at_sae find i(vmbl) at=$&t_sae
 let i_cell = i_at_sae - i_idle
 let i_cell_ua = i_cell*1e6
 print i_cell_ua
-meas tran q_alone find v(q) at=6.9n
+meas tran q_alone find v(q) at=4.9n
 
 * R5: mirror drains beside the clamp level at SAE
 meas tran md_at_sae find v(xsense.md) at=$&t_sae
@@ -152,27 +157,25 @@ if q_alone > vhalf
   echo Error: the cell alone read as a 1, so the search has no bracket
 end
 
-* Bisection on the current that ties the latch, between 0 and three cell
-* currents. Shell variables carry the bracket, because every tran makes a new
-* plot and vectors stay behind in the old one.
-set cell = "$&i_cell"
+* Bisection on the ratio that ties the latch, between 0 and 2. Shell variables
+* carry the bracket, because every tran makes a new plot and vectors stay
+* behind in the old one.
 set low = 0
-let high = 3*i_cell
-set high = "$&high"
+set high = 2
 repeat 7
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  alterparam ix = $middle
+  alterparam ratio = $middle
   reset
-  tran 10p 7n 0 20p
-  meas tran q_end find v(q) at=6.9n
+  tran 10p 5n 0 50p
+  meas tran q_end find v(q) at=4.9n
   if q_end > vhalf
     set high = $middle
   else
     set low = $middle
   end
 end
-let offset_pct = 100*(($low + $high)/2 - $cell)/$cell
+let offset_pct = 100*(($low + $high)/2 - 1)
 print offset_pct
 .endc
 .end

@@ -62,7 +62,11 @@ CQ15 Q15 0 10f
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(vcl_src) i(vcl) v(ibn)
-tran 0.1n $&tstop 0 1n
+* uic: at ff the operating point of the whole macro with IBN off was still in
+* gmin stepping after 30 minutes. The cells start from their .ic and every
+* other node from 0 V with the supplies up, and the run averages its second
+* half.
+tran 0.1n $&tstop 0 1n uic
 let supply = -i(vdd) - i(vcl)
 let settle = tstop/2
 meas tran standby_current avg supply from=$&settle to=$&tstop

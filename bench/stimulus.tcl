@@ -15,7 +15,8 @@ set first_edge(standby) 10e-9
 set settle 1e-9
 set strobe 9e-9
 
-# operation lists: {op word data}, op is w, r or idle
+# operation lists: {op word data}, op is w, r, idle (CS low, clock running)
+# or hold (CS low, clock stopped)
 proc checkerboard {word pass} {
     set bits ""
     for {set bit 15} {$bit >= 0} {incr bit -1} {
@@ -52,12 +53,14 @@ proc schedule_access {} {
         [list w 12 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
-# Idle with CS low. The cells start from the checkerboard through .ic, because
-# an operating point leaves a symmetric cell balanced between its states. A one
-# is set at 1 V, since .ic takes no expression, and regenerates to VDD.
+# Standby: CS low and the clock stopped, as the SoC leaves the macro, so the
+# supply current is leakage alone (op hold: no clock edge in that period). The
+# cells start from the checkerboard through .ic, because an operating point
+# leaves a symmetric cell balanced between its states. A one is set at 1 V,
+# since .ic takes no expression, and regenerates to VDD.
 proc schedule_standby {} {
     set zero [string repeat 0 16]
-    return [list [list idle 0 $zero] [list idle 0 $zero] [list idle 0 $zero]]
+    return [list [list hold 0 $zero] [list hold 0 $zero] [list hold 0 $zero]]
 }
 
 proc edges {levels} {
@@ -119,7 +122,7 @@ foreach op $ops {
     lassign $op kind word data
     set edge_time [expr {$start + $cycle * $period}]
     set change [expr {$cycle == 0 ? 0 : $edge_time - $period + $settle}]
-    set level(CS) [expr {$kind ne "idle"}]
+    set level(CS) [expr {$kind in {r w}}]
     set level(WE) [expr {$kind eq "w"}]
     for {set bit 0} {$bit < 4} {incr bit} { set level(A$bit) [expr {($word >> $bit) & 1}] }
     for {set bit 0} {$bit < 16} {incr bit} { set level(D$bit) [string index $data [expr {15 - $bit}]] }
@@ -130,7 +133,9 @@ foreach op $ops {
         }
     }
     foreach pin $pins { lappend track($pin) [list $change $level($pin)] }
-    lappend clock [list $edge_time 1] [list [expr {$edge_time + $period / 2}] 0]
+    if {$kind ne "hold"} {
+        lappend clock [list $edge_time 1] [list [expr {$edge_time + $period / 2}] 0]
+    }
     if {$kind eq "w" && ![llength $reads]} {
         set write_to [expr {$edge_time + $period}]
         incr first_writes

@@ -27,13 +27,19 @@ says so.
        diode carrying one bleed current) while SE is low, and the feed is cut
        at its source. The precharge opens with SE.
      - access bench, read from the disabled state, bitline_excursion at every
-       corner. Outcome: see the excursion row below.
+       corner. Outcome: missed, 158 mV at tt (access run at tt, three
+       temperatures). A slow SE_N had let each feed drain its bitline into its
+       own unpowered source (214 mV at tt); SE now follows SE_N. The start-up
+       still moves the bitlines 50 to 170 mV, because the parked level is
+       about 0.1 V from the feed gate's operating level. Open, listed.
    * - R2
      - tt: a bleed of a tenth of the cell current makes the '0'-side feed swing
        its current 17.7 times, and the bitline falls 96 mV or more.
      - high
      - Bleed of 15 uA, about half the ss cell current of 32 uA.
      - access bench at every corner, loop bench on the bleed-only side.
+       Outcome: the word-line edge moves the cell's bitline about 80 mV at ss
+       (offset deck, no mismatch), within the excursion row that stays open.
    * - R3
      - ff, 1.32 V, 105 C: the feed gate is slew-limited at word-line rise and
        the bitline falls about 95 mV.
@@ -41,7 +47,8 @@ says so.
      - Feed sized for the ff cell current at 0.23 V across it, tails of 40 uA
        each, Miller compensation from BL to the feed gate so the feed answers
        a bitline step at once.
-     - access bench at ff and fs (bitline_excursion).
+     - access bench at ff and fs (bitline_excursion). Outcome: run in CI at
+       both corners; the row is open at every corner (results table).
    * - R4
      - ff: precharge release kicks the bitlines up 100 to 145 mV per um of
        switch width, and the bleed-only side recovers slowly.
@@ -58,13 +65,20 @@ says so.
      - The latch pair is shorted and loaded as two diodes until SAE, which
        bounds its common mode near 0.45 V, and each mirror drain is held near
        the clamp level by a PMOS cascode biased from VCLAMP.
-     - offset bench prints mirror_drain_dev_mv at SAE.
+     - offset bench prints mirror_drain_dev_mv at SAE. Outcome: the drains
+       sit 82 to 98 mV from the clamp level at SAE at ss over 30 samples, but
+       the pair itself regenerates before SAE: at -40 C 26 of 30 samples tie
+       beyond 75 % and one reads the cell alone wrong (offset run at ss with
+       mismatch). sense_offset open, listed.
    * - R6
      - ss, SE rising: 32 tails and bleeds kick VBN 50 to 95 mV.
      - medium
      - Tails and bleeds switched at their drains, 5.5 pF of MOS decoupling on
        VBN and 6.2 pF on VCLAMP.
      - access bench prints vbn_dev_mv, macro bench runs from power-up.
+       Outcome: VBN moves 35 to 56 mV during reads at tt and 54 mV at ss,
+       105 C (access runs); the macro reads every bit at tt, ss and ff from
+       power-up (macro runs).
    * - R7
      - ss write: WDE with the precharge still closed draws about 3 mA from
        VCLAMP. At the end of a read SE falling before WL leaves the cell on an
@@ -74,21 +88,27 @@ says so.
        WDE is low, and drops SE, SAE and PRE_N after the word line is below
        0.3 V.
      - macro bench prints vclamp_min_v and vclamp_charge_per_write_pc; access
-       bench measures the excursion over the whole read cycle.
+       bench measures the excursion over the whole read cycle. Outcome:
+       VCLAMP falls at most 50 mV at tt, 32 mV at ss and 64 mV at ff, 0.73 to
+       0.88 pC a write (macro runs).
    * - R8
      - ss: input flip-flops put SE at 0.8 ns and WL at 0.87 ns, leaving the
        loops 0.07 ns.
      - medium
      - Input latches transparent while CLK is low, the cycle state set from the
        CLK edge through a NAND latch.
-     - access bench at ss, -40 and 105 C (read_access).
+     - access bench at ss, -40 and 105 C (read_access). Outcome: 2.63 ns at
+       105 C; at -40 C the read that follows a write misreads (see C2).
+       read_access open, listed.
    * - R9
      - The 96-cycle whole-macro run takes 55 minutes to hours.
      - high
      - A four-cycle pilot was timed at ss (README). The full run would take
        about 100 minutes, so the macro bench runs four whole-macro decks of four
        words each side by side and adds their bits.
-     - pilot record in the README, macro bench at every corner.
+     - pilot record in the README, macro bench at every corner. Outcome:
+       each four-word deck takes about 26 minutes at tt alone; bits_correct
+       1024 at tt, ss and ff (macro runs).
    * - R10
      - ff: the feed's gm differs 7.5 times between the sides, so one zero
        cannot give both 60 degrees.
@@ -96,6 +116,8 @@ says so.
      - Larger bleed (15 uA) narrows the spread. The compensation node sits at
        bias between reads because FG is parked at VBP.
      - loop bench on both sides at every corner, worse side reported.
+       Outcome: 48.0 degrees at ff is the least, 60.8 at fs the most (loop
+       run at every corner); clamp_stability met.
    * - R11
      - No configuration judges the drawn slice.
      - high
@@ -106,14 +128,18 @@ says so.
      - low
      - Standby is defined with IBN off. VBN needs about 0.5 us after IBN
        returns before the first read.
-     - standby bench with IBN off, at ff.
+     - standby bench with IBN off and the clock stopped, at ff. Outcome:
+       7.2 uA against the 5 uA stretch limit (standby run at ff).
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.
      - high
      - The latches open only while CLK is low and no cycle runs, and every
        enable hangs on the cycle state, never on the level of CLK.
-     - control bench, short-clock case.
+     - control bench, short-clock case. Outcome: one word line a cycle, and
+       the address latches reopen 0.75 to 1.14 ns after the word line has
+       fallen, at all five corners (control runs); rows word_lines_per_cycle
+       and short_clock_latch met.
    * - C2
      - Access and excursion measured only from the disabled state; a write
        leaves one bitline at 0 V and a read leaves the feed gates away from
@@ -122,18 +148,27 @@ says so.
      - The access bench reads after a write of the opposite data into another
        word and after a read of the other data, as well as from the disabled
        state, and reports the worst.
-     - access bench, reads 2 to 6.
+     - access bench, reads 2 to 6. Outcome: the case held. At tt every
+       history reads in 1.53 to 1.69 ns, but at ss, -40 C the read after a
+       write of the opposite data returns the old data, while the macro bench
+       at ss reads all 1024 bits. read_access open, listed.
    * - C3
      - The offset bench could integrate longer than the macro does.
      - medium
      - The offset bench contains the control block and the row decoder, so
        WL, SE and SAE come with their own intervals at the corner.
-     - offset bench.
+     - offset bench. Outcome: SAE comes 2.0 ns after the clock edge at ss
+       from the control block itself (offset runs).
    * - C4
      - No setup or hold time between the macro and the logic that drives it.
      - medium
-     - Setup and hold of A, D, WE and CS are measured on the control block at
-       each corner and listed with the pins in the README. The model's timing
+     - Setup and hold of A and D are measured on the control block at each
+       corner and listed with the pins in the README. CS and WE pass through
+       the same latches as A, on the same enable, and were not measured on
+       their own. The model's timing
        checks and the controller's output delays come with the model and the
        flow.
-     - control bench; the model and flow parts are listed in signoff/pending.
+     - setup_hold bench at every corner, table in the README. Outcome: at
+       most 0.05 ns of address setup and 0.125 ns of data hold at ss
+       (setup_hold runs); the model and flow parts are listed in
+       signoff/pending.

@@ -57,15 +57,17 @@ xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_1
 xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 
 * sense enable, reads only
-* Two NAND and inverter pairs share the SE line, which gives a sharper edge
-* than one inv_16 behind a single nand2_2.
-xsedrivea SE_DRIVE_A CYC WE_Q_N VDD VSS sg13g2_nand2_2
-xsea SE SE_DRIVE_A VDD VSS sg13g2_inv_8
-xsedriveb SE_DRIVE_B CYC WE_Q_N VDD VSS sg13g2_nand2_2
-xseb SE SE_DRIVE_B VDD VSS sg13g2_inv_8
-xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_1
-xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_2
-xsen SE_N SE_N_BUF VDD VSS sg13g2_inv_8
+* SE_N switches on the sources of the feeds and amplifier loads in every
+* column, about 45 fF a column, so two inv_16 drive it. SE, which starts the
+* tails and bleeds, is taken from SE_N itself, so the tails never pull on an
+* amplifier or a feed whose source is still off: a feed with its source low
+* drained its bitline 0.38 V into that source at ss. Two inv_8 share SE.
+xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_2
+xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_4
+xsena SE_N SE_N_BUF VDD VSS sg13g2_inv_16
+xsenb SE_N SE_N_BUF VDD VSS sg13g2_inv_16
+xsea SE SE_N VDD VSS sg13g2_inv_8
+xseb SE SE_N VDD VSS sg13g2_inv_8
 
 * timing chain
 * Every tap has CYC_BUF on one input, so all of them clear one gate after the

@@ -7,7 +7,7 @@ E {}
 T {local enable timing} 0 -720 0 0 0.4 0.4 {}
 T {regenerative pair} 0 -120 0 0 0.4 0.4 {}
 T {set, reset and output latch} 0 480 0 0 0.4 0.4 {}
-T {While SAE is low the pair is shorted by MEQ and sinks both mirror currents as two diodes. SAE opens MEQ at once and enables SET and RESET two gate delays later. At the end of a read SET and RESET are blocked one gate after SAE falls and MEQ closes two gates after that, so the output latch never sees the pair on its way back to balance.} 0 -820 0 0 0.2 0.2 {}
+T {While SAE is low MEQ ties the pair's drains together, so the pair sinks both mirror currents about as two diodes; at ss it still leans up to 0.3 V toward the larger current before SAE. SAE opens MEQ at once and enables SET and RESET two gate delays later. At the end of a read SET and RESET are blocked one gate after SAE falls and MEQ closes two gates after that, so the output latch never sees the pair on its way back to balance.} 0 -820 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=SAE}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 1020 -530 0 0 {name=l46 lab=EQ}
 C {lab_pin.sym} 1020 -470 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1020 -500 0 0 {name=l48 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MEQ l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {equaliser: well under 2/gm of the pair, so the pair cannot regenerate while it is on} 40 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MEQ l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {equaliser: 4 um, as its gate sees only 0.4 to 0.6 V; at 1 um the pair leaned 0.4 V before SAE at ss and the tie moved to 1.5 cell currents} 40 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 100 0 0 {name=l49 lab=EQ}
 C {lab_pin.sym} 20 70 0 0 {name=l50 lab=IN}
 C {lab_pin.sym} 20 130 0 0 {name=l51 lab=INB}

@@ -14,6 +14,18 @@ Each failure met while building the first cut, with its cause and its fix.
 
 **Bias draft left VBN open.** The first bias subcircuit had IBN and VBN as separate ports with nothing between them, so every tail and bleed saw a floating gate. Fix: the IBN pin is the diode's gate and drain, VBN.
 
+**Latch pair decided before SAE.** With a cell on BL and a copy of its current on BLB, the offset deck at ss, 1.08 V, -40 C needed 1.49 times the cell current on BLB to tie (offset run, no mismatch). Before SAE IN and INB stood 0.43 V apart with equal currents: the 1 um equaliser, whose gate sees only 0.4 to 0.6 V over the pair's common mode, was too weak to hold the cross-coupled pair as two diodes, so the pair latched during the word-line rise and kept that state. Fix: a 4 um equaliser, which brings the tie to 1.05 cell currents in the same run. The pair still leans up to 0.3 V toward the larger current before SAE, so it still regenerates slowly while the word line is up; a pair that integrates only the difference is the next step.
+
+**Bitline excursion at the word-line edge.** After the SE fix below, the access run at tt (three temperatures) still reads 128 to 188 mV, worst 0.87 to 0.97 ns after the clock edge, which is just after the word line rises. In the one-column offset deck at ss the same edge takes the cell's bitline 83 mV below the clamp, and the SE edge still moves both bitlines +49 and -64 mV. Slowing the word line at the cell by an RC of 0.2 ns and 0.4 ns in that deck gave 60 and 41 mV at the edge, at 0.16 and 0.30 ns more delay; that was not adopted, because the SE edge alone still exceeds the budget. The row stays open, with these figures, in the open list.
+
+**Latch decided on its own mismatch at -40 C.** With mismatch (30 fixed-seed samples, offset run at ss, 1.08 V), the tie at 105 C spans -32 to +66 % of the cell current, but at -40 C 26 of 30 samples tie beyond 75 % either way and in one the cell alone reads as a 1. The 4 um equaliser holds the pair near balance only without mismatch: at -40 C its gate overdrive over the pair's common mode is small, the cross-coupled NMOS pair still regenerates while the word line is up, and it settles on its own offset. Not fixed yet: the pair needs a reset that holds both inputs, or a latch that integrates only the difference, until SAE.
+
+**Read after a write misread at ss, -40 C.** In the access run at ss, -40 C, the read of word 15 that follows a write of ones into word 13 returned the data of the read before it. SE now rises one gate after SE_N, so the word line follows SE by about 0.45 ns at that corner, and the start-up dip of BLB (-165 mV, against -50 mV on BL) was still recovering when the word line rose. The BLB feed's recovery current beat the cell current on BL, and the latch pair, which regenerates before SAE, took the wrong side. The feed gates are parked at VBP, a diode-connected replica with its drain at its gate, while a working feed has only about 0.2 V across it, so each loop starts away from its operating point: in the offset deck at ss the waveforms show FG falling 0.1 to 0.17 V below VBP after SE, and the bitline falling with it through the Miller capacitor. Not fixed yet; the next cut parks the feed gates at a replica with the feed's own drain voltage and keeps the word line until the loops have settled.
+
+## Control
+
+**Feeds drained their bitlines at SE.** Both bitlines of the offset deck fell from 0.83 V to 0.45 V in the 0.4 ns after SE rose at ss, 1.08 V, -40 C, before any word line rose, and the access runs read excursions over 200 mV. SE_N, which turns on the sources of the feeds and amplifier loads, drives about 45 fF a column and took 0.7 ns to fall behind one inv_8, while SE started the tails and bleeds at once. The tails pulled FG down with the load sources still off, so each feed, fully on with its source near 0.6 V, drained its bitline into that source. Fix: two inv_16 drive SE_N, and SE is taken from SE_N, so the sources are on before the tails start. The start-up dip fell to 63 mV in the same deck.
+
 ## Array
 
 **Minimum precharge restored too slowly.** A 0.15 um precharge PMOS is about 30 kohm at ss, so a written bitline took 3 ns to come back within 5 mV of VCLAMP against a 1.5 ns target. Fix: 1.0 um switches. The equaliser stays minimum, since it does not speed the final approach, and the dummies are 0.6 um, about half of switch plus equaliser.
@@ -31,3 +43,9 @@ Each failure met while building the first cut, with its cause and its fix.
 **Timestep too small during the supply ramp.** With ngspice's default tolerance the pilot stopped at 6 ns, during the VDD ramp. Fix: `reltol=1e-4` with Gear integration for every run.
 
 **Access bench stuck in the operating point.** Starting the whole macro from an operating point left 256 symmetric cells balanced between their states, and source stepping did not finish. Fix: the access bench powers up like the macro bench and waits 300 ns for VBN before its first cycle.
+
+**Timestep failure on CLK during the power-up ramp.** One of the four macro decks at tt (words 12 to 15) stopped at 5.6 ns, with VDD near 0.68 V, with 'timestep too small' on CLK, after the SE drivers were changed. The same deck ran through with a 1 Tohm shunt on every node, with a 1 fF load on CLK, or with a 0.2 ns step limit. Fix: `rshunt=1e12` in the options of every run, which adds about 1 pA a node and leaves the circuit as it is.
+
+## Benches
+
+**Offset reference stronger than a cell while the word line rose.** The first offset deck drew its searched current from BLB as a fixed current scaled by the word-line voltage. During the word-line rise and the first loop response that source took more charge from BLB than a cell takes from BL, so the tie came at 0.72 of the cell current and the offset read -28.5 % at ss (offset run at ss, 1.08 V, -40 C, no mismatch). Fix: the reference on BLB is the cell's own current, measured on BL and scaled by the searched ratio, so both sides see the same edges and a perfect stage ties at a ratio of 1.
