@@ -30,8 +30,9 @@ says so.
        corner. Outcome: missed, 158 mV at tt (access run at tt, three
        temperatures). A slow SE_N had let each feed drain its bitline into its
        own unpowered source (214 mV at tt); SE now follows SE_N. The start-up
-       still moves the bitlines 50 to 170 mV, because the parked level is
-       about 0.1 V from the feed gate's operating level. Open, listed.
+       still moves the bitlines 50 to 170 mV, and the waveforms show the
+       parked level about 0.1 V above the feed gate's operating level. Open,
+       listed.
    * - R2
      - tt: a bleed of a tenth of the cell current makes the '0'-side feed swing
        its current 17.7 times, and the bitline falls 96 mV or more.
@@ -47,8 +48,9 @@ says so.
      - Feed sized for the ff cell current at 0.23 V across it, tails of 40 uA
        each, Miller compensation from BL to the feed gate so the feed answers
        a bitline step at once.
-     - access bench at ff and fs (bitline_excursion). Outcome: run in CI at
-       both corners; the row is open at every corner (results table).
+     - access bench at ff and fs (bitline_excursion). Outcome: 233 mV at ff
+       and 170 mV at fs, the worst corners (access runs of the CI run); the
+       row is open at every corner.
    * - R4
      - ff: precharge release kicks the bitlines up 100 to 145 mV per um of
        switch width, and the bleed-only side recovers slowly.
@@ -62,9 +64,10 @@ says so.
      - ss offset run: both mirrors reach 0.93 V before SAE, leave saturation,
        and the latch decides on its own offset.
      - high
-     - The latch pair is shorted and loaded as two diodes until SAE, which
-       bounds its common mode near 0.45 V, and each mirror drain is held near
-       the clamp level by a PMOS cascode biased from VCLAMP.
+     - The latch pair is tied by an equaliser until SAE, meant to hold it as
+       two diodes near 0.45 V (4 um after the offset runs showed 1 um too
+       weak), and each mirror drain is held near the clamp level by a PMOS
+       cascode biased from VCLAMP.
      - offset bench prints mirror_drain_dev_mv at SAE. Outcome: the drains
        sit 82 to 98 mV from the clamp level at SAE at ss over 30 samples, but
        the pair itself regenerates before SAE: at -40 C 26 of 30 samples tie
@@ -77,8 +80,8 @@ says so.
        VBN and 6.2 pF on VCLAMP.
      - access bench prints vbn_dev_mv, macro bench runs from power-up.
        Outcome: VBN moves 35 to 56 mV during reads at tt and 54 mV at ss,
-       105 C (access runs); the macro reads every bit at tt, ss and ff from
-       power-up (macro runs).
+       105 C (access runs); the macro reads every bit at all five corners
+       from power-up (macro runs).
    * - R7
      - ss write: WDE with the precharge still closed draws about 3 mA from
        VCLAMP. At the end of a read SE falling before WL leaves the cell on an
@@ -89,8 +92,8 @@ says so.
        0.3 V.
      - macro bench prints vclamp_min_v and vclamp_charge_per_write_pc; access
        bench measures the excursion over the whole read cycle. Outcome:
-       VCLAMP falls at most 50 mV at tt, 32 mV at ss and 64 mV at ff, 0.73 to
-       0.88 pC a write (macro runs).
+       VCLAMP falls 32 to 64 mV below its level over the five corners, most
+       at ff, with 0.71 to 0.88 pC a write (macro runs).
    * - R8
      - ss: input flip-flops put SE at 0.8 ns and WL at 0.87 ns, leaving the
        loops 0.07 ns.
@@ -108,7 +111,7 @@ says so.
        words each side by side and adds their bits.
      - pilot record in the README, macro bench at every corner. Outcome:
        each four-word deck takes about 26 minutes at tt alone; bits_correct
-       1024 at tt, ss and ff (macro runs).
+       1024 at all five corners (macro runs).
    * - R10
      - ff: the feed's gm differs 7.5 times between the sides, so one zero
        cannot give both 60 degrees.
@@ -165,10 +168,9 @@ says so.
      - Setup and hold of A and D are measured on the control block at each
        corner and listed with the pins in the README. CS and WE pass through
        the same latches as A, on the same enable, and were not measured on
-       their own. The model's timing
-       checks and the controller's output delays come with the model and the
-       flow.
+       their own. The model's timing checks and the controller's output
+       delays come with the model and the flow.
      - setup_hold bench at every corner, table in the README. Outcome: at
-       most 0.05 ns of address setup and 0.125 ns of data hold at ss
+       most 0.051 ns of address setup and 0.125 ns of data hold, at ss
        (setup_hold runs); the model and flow parts are listed in
        signoff/pending.

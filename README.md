@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-This is the first cut in transistors. Every block is a schematic with estimated wire loads; nothing is drawn yet. It writes and reads every word at tt, ss and ff, but misses three binding rows: the bitline excursion, the sense offset under mismatch, and read access at ss and -40 C, where a read that follows a write misreads (see `signoff/pending` and `doc/design_notes.md`).
+This is the first cut in transistors. Every block is a schematic with estimated wire loads; nothing is drawn yet. It writes and reads every word at all five corners, but misses three binding rows: the bitline excursion, the sense offset under mismatch, and read access at ss and -40 C, where a read that follows a write misreads (see `signoff/pending` and `doc/design_notes.md`).
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -20,7 +20,36 @@ This is the first cut in transistors. Every block is a schematic with estimated 
 
 ## Results
 
-The table of the last whole `signoff run signoff/heath_clamp.toml` goes here once that run has finished. Until then, the block figures are in `doc/datasheet.md`, with the runs that made them. The rows not met are listed, with their best figures, in `signoff/pending`.
+From the whole `signoff run signoff/heath_clamp.toml` of `.ci/run` on a clean clone of commit 1de91ab (2026-12-25, eight threads, schematic), its `spec/table.md` as written. Its verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 |  | ns |  |  |  | not measured |
+| Excursion of either bitline from the clamp level during a read, extracted | at most 60 |  | mV |  |  |  | not measured |
+| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 |  | % |  |  |  | not measured |
+| Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met on the schematic |
+| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met on the schematic |
+| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 11.88 | pJ | tt | 11.88 | 11.88 | met on the schematic |
+| Model access time against the extracted transistors, absolute error | at most 15 |  | % |  |  |  | not measured |
+| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
+| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
+| Phase margin of the clamp loop with its bitline load, worse of the cell-current and bleed-only sides | at least 45 | 47.967 | deg | ff | 47.967 | 60.79 | met on the schematic |
+| Self-checking bench of the March C- controller around the macro model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Read and write operations of one March C- pass over 16 words | at least 160 |  |  |  |  |  | not measured |
+| Outputs of the March C- controller left unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the March C- controller after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the March C- controller, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the March C- controller, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack of the March C- controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the March C- controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Macro standby leakage, fast, 1.32 V, 105 C | at most 5 | 7.1698 | uA | ff | 7.1698 | 7.1698 | missed on the schematic (stretch) |
+| Read access at slow, worse of -40 and 105 C, extracted, stretch | at most 2.5 |  | ns |  |  |  | not measured (stretch) |
+| Word lines raised other than the addressed one, or the addressed one missing, over six cycles that include a 2 ns clock high phase with the address moved while the word line is up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.75422 | ns | tt | 0.75422 | 1.1425 | met on the schematic |
+| Enables raised out of turn: sense in a write, any enable while deselected, the write driver in a read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+Rows marked not measured had a run without a value. In that run the access bench read in 1.21 ns at ff, 1.65 ns at tt, 2.11 ns at fs, 2.14 ns at sf and 2.63 ns at ss and 105 C, but at ss and -40 C its read after a write of the opposite data returned the old data, so read access and the excursion have no value there. The excursion reached 116 mV at sf, 142 mV at ss and 105 C, 158 mV at tt, 170 mV at fs and 233 mV at ff, against 60 mV. In the offset run one of the 60 samples read the cell alone wrong. The model and the March C- controller are not built yet. The datasheet (`doc/datasheet.md`) gives the block figures with the runs that made them.
 
 ## Pins
 
@@ -67,7 +96,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 ## Run time
 
-A pilot of the whole macro, four cycles after its 300 ns power-up, was timed at ss, 1.08 V, -40 C on one ngspice thread with `method=gear reltol=1e-4` and a 1 ns step limit: 289 s of CPU time for 2754 time points, about 600 steps per 10 ns cycle at about 0.1 s a step. The 96 cycles of the macro bench would take about 100 minutes in one deck, over the 45 minutes that a CI bench may take, so `bench/macro.tcl` runs the macro as four whole-macro decks of four words each, side by side, each from its own power-up, and adds their bits. One part took about 26 minutes at tt with the machine to itself (macro run at tt of the first cut). A whole `make check` runs the five corners of the macro beside the other benches on eight threads and takes about an hour and a half; the specification aims at 30 minutes, and the model, once built, is meant to carry the longer records.
+A pilot of the whole macro, four cycles after its 300 ns power-up, was timed at ss, 1.08 V, -40 C on one ngspice thread with `method=gear reltol=1e-4` and a 1 ns step limit: 289 s of CPU time for 2754 time points, about 600 steps per 10 ns cycle at about 0.1 s a step. The 96 cycles of the macro bench would take about 100 minutes in one deck, over the 45 minutes that a CI bench may take, so `bench/macro.tcl` runs the macro as four whole-macro decks of four words each, side by side, each from its own power-up, and adds their bits. One part took about 26 minutes at tt with the machine to itself (macro run at tt of the first cut). A whole `make check` runs the five corners of the macro beside the other benches on eight threads: in the CI run of commit 1de91ab its spec group took 4713 s, about 80 minutes, against the 30 minutes that the specification aims at. The model, once built, is meant to carry the longer records.
 
 ## Layout of the repository
 

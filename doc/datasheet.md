@@ -49,7 +49,12 @@ Clock edge at 50 % to the far Q at 50 %, the far row and the far column, worst o
 | Corner | -40 C | nominal | 105 C |
 |---|---|---|---|
 | tt, 1.2 V | 1.63 ns | 1.65 ns | 1.69 ns |
-| ss, 1.08 V | misread (see below) | misread | 2.63 ns |
+| ss, 1.08 V | misread (see below) | (nominal is -40 C) | 2.63 ns |
+| ff, 1.32 V | | 1.21 ns (105 C) | |
+| sf, 1.08 V | | 2.14 ns (-40 C) | |
+| fs, 1.08 V | | 2.11 ns (105 C) | |
+
+The tt row is from the access run at tt at three temperatures; the others are from the access runs of the CI run of 1de91ab.
 
 At ss and -40 C the read that follows a write of the opposite data into another word returns the old data (access run at ss). The cause and the planned fix are in the design notes; the row is open.
 
@@ -62,8 +67,8 @@ See the table in the README (setup_hold runs at every corner). At ss the address
 | Figure | Value | Run |
 |---|---|---|
 | Energy of a 16-bit read, tt | 11.9 pJ | macro run at tt |
-| Energy of a 16-bit read, ss and ff | 12.4 pJ, 12.8 pJ | macro runs at ss and ff |
-| Charge drawn from VCLAMP per write | 0.73 to 0.88 pC | macro runs at tt, ss and ff |
+| Energy of a 16-bit read, ss, ff, sf, fs | 12.4, 12.8, 11.3, 10.8 pJ | macro runs at those corners |
+| Charge drawn from VCLAMP per write | 0.71 to 0.88 pC | macro runs at every corner |
 | Standby supply current, ff, IBN off, clock stopped | 7.2 uA | standby run at ff |
 
 ## Sense stage
@@ -71,7 +76,7 @@ See the table in the README (setup_hold runs at every corner). At ss the address
 | Figure | Value | Run |
 |---|---|---|
 | Clamp loop phase margin, worse side | 48.0 deg (ff) to 60.8 deg (fs) | loop run at every corner |
-| Bitline excursion from the clamp level during a read | 128 to 188 mV at tt, 142 mV at ss and 105 C | access runs at tt and ss |
+| Bitline excursion from the clamp level during a read | 116 mV (sf) to 233 mV (ff); no value at ss, -40 C | access runs of the CI run of 1de91ab |
 | Input-referred offset, ss, 105 C, 30 samples | -32 to +66 % of the cell current, sigma 25 % | offset run at ss with mismatch |
 | Input-referred offset, ss, -40 C, 30 samples | 26 samples beyond 75 % either way | offset run at ss with mismatch |
 | Mirror drains from the clamp level at SAE, ss | 82 to 98 mV | offset run at ss with mismatch |
@@ -80,4 +85,4 @@ The excursion and the offset miss their limits of 60 mV and 30 %. Both come from
 
 ## Function
 
-The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words from power-up. bits_correct is 1024 of 1024 at tt, ss and ff (macro runs); the other corners are in the README's table.
+The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words from power-up. bits_correct is 1024 of 1024 at all five corners (macro runs at tt, ss, ff, sf and fs).
