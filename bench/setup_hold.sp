@@ -96,7 +96,8 @@ if $unsafe ne 0
   echo Error: a pin was captured with its edge 0.5 ns on the wrong side of the clock
 end
 
-* four bisections side by side, 8 steps each, resolution 6 ps
+* four bisections side by side, 8 steps each: 6 ps for setup (1.5 ns bracket),
+* 8 ps for hold (2 ns bracket)
 set low_sa = -0.5e-9
 set high_sa = 1e-9
 set low_ha = -0.5e-9

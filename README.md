@@ -67,7 +67,7 @@ Rows marked not measured had a run without a value. In that run the access bench
 
 A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge of CLK and stay closed until the cycle has ended, however short the high phase of the clock. After IBN returns from standby, VBN needs about 0.5 us before the first read.
 
-Setup and hold at the rising edge of CLK, in ns, from the setup_hold run at each corner on the schematic (0.004 ns steps, the safe end of each search; times between the 50 % points of the source edges, every pin behind 1 kohm with 50 ps edges). A negative setup means that the pin may still change that long after the edge. CS and WE pass through the same latches as A, on the same enable, and were not measured on their own.
+Setup and hold at the rising edge of CLK, in ns, from the setup_hold run at each corner on the schematic (searches of 8 halvings, in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search; times between the 50 % points of the source edges, every pin behind 1 kohm with 50 ps edges). A negative setup means that the pin may still change that long after the edge. CS and WE pass through the same latches as A, on the same enable, and were not measured on their own.
 
 | Corner | A setup | A hold | D setup | D hold |
 |---|---|---|---|---|

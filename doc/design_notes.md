@@ -48,4 +48,6 @@ Each failure met while building the first cut, with its cause and its fix.
 
 ## Benches
 
+**Standby bench measured the clock and hung.** The first standby deck kept the clock running with CS low, and at ff its operating point of the whole macro with IBN off was still in gmin stepping when the 30-minute limit ended the run. Started with `uic` instead, it read 58 uA, most of it the control block's charge at each clock edge, while the supply current read 6.7 to 8.0 uA at 20, 30 and 40 ns. Fix: the standby schedule stops the clock (op hold) as the SoC does in standby, and the run starts from the cells' .ic with `uic`; it reads 7.2 uA at ff (standby run at ff).
+
 **Offset reference stronger than a cell while the word line rose.** The first offset deck drew its searched current from BLB as a fixed current scaled by the word-line voltage. During the word-line rise and the first loop response that source took more charge from BLB than a cell takes from BL, so the tie came at 0.72 of the cell current and the offset read -28.5 % at ss (offset run at ss, 1.08 V, -40 C, no mismatch). Fix: the reference on BLB is the cell's own current, measured on BL and scaled by the searched ratio, so both sides see the same edges and a perfect stage ties at a ratio of 1.
