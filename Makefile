@@ -3,12 +3,12 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell precharge write_driver sense_stage sense_latch predecoder wl_driver
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
-STIMULI  := $(addprefix build/bench/,$(addsuffix .spice,macro access standby))
+STIMULI  := $(addprefix build/bench/,$(addsuffix .spice,macro access standby column))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus test check clean
+.PHONY: all netlist stimulus layout rules test check clean
 
-all: netlist stimulus
+all: netlist stimulus layout
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,17 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $(@D)/$*.top.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.top.spice > $@
 
+# The slice is painted by a Magic script; its picture comes from KLayout, whose
+# scripting takes Python.
+layout: build/layout/column.gds build/layout/column.png
+
+build/layout/column.gds: layout/column.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl < /dev/null
+	@test -s $@
+
+build/layout/column.png: build/layout/column.gds layout/column_png.py
+	klayout -zz -r layout/column_png.py -rd width=80
+
 build/bench/%.spice: bench/stimulus.tcl
 	@mkdir -p $(@D)
 	tclsh bench/stimulus.tcl $* build/bench/$*
@@ -31,7 +42,15 @@ build/bench/%.spice: bench/stimulus.tcl
 test: all
 	tclsh tests/run.tcl
 
-check: test
+# our own measure of LU.b and the wide-metal spacing on the drawn slice; both
+# counts must be printed and be zero
+rules: build/layout/column.gds
+	tclsh layout/rules.tcl build/layout/column.gds column > build/layout/rules.txt
+	cat build/layout/rules.txt
+	@awk '/^(lub|wide_spacing)_violations = / { if ($$3 != 0) bad = 1; found++ } \
+	    END { exit !(found == 2 && !bad) }' build/layout/rules.txt
+
+check: test rules
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

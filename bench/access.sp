@@ -15,12 +15,16 @@
 .include ../build/bench/access.spice
 .csparam vhalf={vdd/2}
 
-* power-up from 0 V everywhere (uic), as in the macro bench, and 300 ns for
-* VBN to settle before the first cycle
-VDD VDD 0 pwl(0 0 10n {vdd})
-VCL VCL_SRC 0 pwl(0 0 10n {vdd-0.25})
+* The run starts from an operating point with the supplies up: the cells from
+* .ic in the stimulus, the control block idle.
+VDD VDD 0 {vdd}
+VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
-IIBN VDD IBN pwl(0 0 10n 10u)
+IIBN VDD IBN 10u
+.nodeset v(xmacro.xcontrol.cyc)=0 v(xmacro.xcontrol.cyc_buf)=0 v(xmacro.xcontrol.cyc_n)={vdd}
+.nodeset v(xmacro.xcontrol.end_n)={vdd} v(xmacro.xcontrol.start_n)={vdd} v(xmacro.xcontrol.open)={vdd}
+.nodeset v(xmacro.xcontrol.tap0)=0 v(xmacro.xcontrol.tap1)=0 v(xmacro.xcontrol.tap2)=0 v(xmacro.xcontrol.tap3)=0
+.nodeset v(xmacro.xcontrol.tap3b)=0 v(xmacro.xcontrol.tap4)=0 v(xmacro.pre_n)=0 v(xmacro.se_n)={vdd} v(xmacro.wde)=0
 
 XMACRO CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -65,73 +69,98 @@ CQ15 Q15 0 10f
 
 .control
 set num_threads=1
-save v(clk) v(q15) v(vclamp) v(ibn) v(xmacro.xcol15.bl) v(xmacro.xcol15.blb) v(xmacro.se)
-+ v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae)
-tran 10p $&tstop 0 0.2n uic
+save v(clk) v(q15) v(vclamp) v(ibn) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.se) v(xmacro.se_n)
++ v(xmacro.pre_n) v(xmacro.wlen) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae) v(xmacro.vbp)
++ v(xmacro.xcol15.xsense_fg) v(xmacro.xcol15.xsense_fgb)
+tran 10p $&tstop 0 0.2n
 
-* access, CLK at 50 % to the far Q at 50 %, reads 2 to 6
-meas tran t_disabled trig v(clk) val=$&vhalf rise=1 td=$&tread2 targ v(q15) val=$&vhalf cross=1 td=$&tread2
-meas tran t_after_read_1 trig v(clk) val=$&vhalf rise=1 td=$&tread3 targ v(q15) val=$&vhalf cross=1 td=$&tread3
-meas tran t_after_write_0 trig v(clk) val=$&vhalf rise=1 td=$&tread4 targ v(q15) val=$&vhalf cross=1 td=$&tread4
-meas tran t_after_write_1 trig v(clk) val=$&vhalf rise=1 td=$&tread5 targ v(q15) val=$&vhalf cross=1 td=$&tread5
-meas tran t_after_read_0 trig v(clk) val=$&vhalf rise=1 td=$&tread6 targ v(q15) val=$&vhalf cross=1 td=$&tread6
-compose access_times values $&t_disabled $&t_after_read_1 $&t_after_write_0 $&t_after_write_1 $&t_after_read_0
-let t_access_ns = 1e9*vecmax(access_times)
-print t_access_ns
+let bl_dev = 1000*abs(v(xmacro.bl15) - v(vclamp))
+let blb_dev = 1000*abs(v(xmacro.blb15) - v(vclamp))
+let dev = (bl_dev + blb_dev + abs(bl_dev - blb_dev))/2
 
-* bitline excursion from the clamp level over every read cycle
+* Each read in turn: its data and access time within its own cycle, the worst
+* excursion of either bitline over the cycle and at each edge, and where each
+* parked feed gate stands against its settled bleed point. The word-line
+* edges are taken on WLEN, which every row's word line follows. A read whose Q is
+* wrong at the end of its cycle, or never crosses in it, counts as a misread
+* and takes the whole cycle as its access time.
+let misreads = 0
+let t_access_ns = 0
+let bl_excursion_mv = 0
+let k = 1
+while k le nreads
+  let t0 = tread$&k
+  let t1 = t0 + tperiod
+  let t_strobe = t1 - 0.5n
+  let expect = qexpect$&k
+  meas tran q_end find v(q15) at=$&t_strobe
+  let wrong = abs(q_end/vhalf/2 - expect) gt 0.5
+  let t_q = 0
+  meas tran t_q when v(q15)=$&vhalf cross=1 td=$&t0
+  if k ge 2
+    let t_read = 1e9*(t_q - t0)
+    if wrong or t_q lt t0 or t_q gt t1
+      let t_read = 1e9*tperiod
+    end
+    if t_read gt t_access_ns
+      let t_access_ns = t_read
+    end
+  end
+  let misreads = misreads + wrong
+
+  meas tran t_se when v(xmacro.se)=$&vhalf rise=1 td=$&t0
+  meas tran t_se_n when v(xmacro.se_n)=$&vhalf fall=1 td=$&t0
+  meas tran t_release when v(xmacro.pre_n)=$&vhalf rise=1 td=$&t0
+  meas tran t_wl when v(xmacro.wlen)=$&vhalf rise=1 td=$&t0
+  meas tran t_sae when v(xmacro.sae)=$&vhalf rise=1 td=$&t0
+  meas tran t_hold when v(xmacro.pre_n)=$&vhalf fall=1 td=$&t_release
+  meas tran t_wl_fall when v(xmacro.wlen)=$&vhalf fall=1 td=$&t_wl
+  meas tran t_se_fall when v(xmacro.se)=$&vhalf fall=1 td=$&t_se
+  let e1 = t_release - 0.05n
+  let e2 = t_wl - 0.05n
+  let e3 = t_hold
+  let e4 = t_wl_fall - 0.05n
+  let e5 = t_se_fall - 0.1n
+  meas tran exc_cycle max dev from=$&t0 to=$&t1
+  meas tran exc_se max dev from=$&t0 to=$&e1
+  meas tran exc_release max dev from=$&e1 to=$&e2
+  meas tran exc_wl_rise max dev from=$&e2 to=$&e3
+  meas tran exc_hold max dev from=$&e3 to=$&e4
+  meas tran exc_wl_fall max dev from=$&e4 to=$&e5
+  meas tran exc_se_fall max dev from=$&e5 to=$&t1
+  if exc_cycle gt bl_excursion_mv
+    let bl_excursion_mv = exc_cycle
+  end
+
+  * parked gates just before SE_N, against the same gates settled with the
+  * precharge still holding the lines, just before it releases them; the
+  * names are those of the flat extracted column
+  let t_park = t_se_n - 0.05n
+  meas tran fg_park find v(xmacro.xcol15.xsense_fg) at=$&t_park
+  meas tran fgb_park find v(xmacro.xcol15.xsense_fgb) at=$&t_park
+  meas tran fg_settled find v(xmacro.xcol15.xsense_fg) at=$&e1
+  meas tran fgb_settled find v(xmacro.xcol15.xsense_fgb) at=$&e1
+  let park_error_bl = abs(1000*(fg_park - fg_settled))
+  let park_error_blb = abs(1000*(fgb_park - fgb_settled))
+  let park_error_mv = park_error_bl
+  if park_error_blb gt park_error_mv
+    let park_error_mv = park_error_blb
+  end
+
+  echo "read $&k: q_end $&q_end expected $&expect, excursion $&exc_cycle mV; at SE $&exc_se, release $&exc_release, word-line rise $&exc_wl_rise, hold $&exc_hold, word-line fall $&exc_wl_fall, SE fall $&exc_se_fall; parked gate off its bleed point by $&park_error_mv mV"
+  let k = k + 1
+end
+print misreads t_access_ns bl_excursion_mv
+
+* bias deviation over the reads, from the idle value before the first read
 let in_read = 0*time
-let tend = tread1 + tperiod
-let in_read = in_read + (time ge tread1)*(time lt tend)
-let tend = tread2 + tperiod
-let in_read = in_read + (time ge tread2)*(time lt tend)
-let tend = tread3 + tperiod
-let in_read = in_read + (time ge tread3)*(time lt tend)
-let tend = tread4 + tperiod
-let in_read = in_read + (time ge tread4)*(time lt tend)
-let tend = tread5 + tperiod
-let in_read = in_read + (time ge tread5)*(time lt tend)
-let tend = tread6 + tperiod
-let in_read = in_read + (time ge tread6)*(time lt tend)
-let bl_dev = abs(v(xmacro.xcol15.bl) - v(vclamp))*in_read
-let blb_dev = abs(v(xmacro.xcol15.blb) - v(vclamp))*in_read
-let bl_side_excursion_mv = 1000*vecmax(bl_dev)
-let blb_side_excursion_mv = 1000*vecmax(blb_dev)
-compose excursions values $&bl_side_excursion_mv $&blb_side_excursion_mv
-let bl_excursion_mv = vecmax(excursions)
-print bl_excursion_mv bl_side_excursion_mv blb_side_excursion_mv
-
-* where each read's worst excursion falls: its size, and its time after the
-* clock edge that starts the read
-let dev = 1000*(bl_dev + blb_dev + abs(bl_dev - blb_dev))/2
-let tend = tread1 + tperiod
-meas tran exc_read1_mv max dev from=$&tread1 to=$&tend
-meas tran at_read1 max_at dev from=$&tread1 to=$&tend
-let tend = tread2 + tperiod
-meas tran exc_read2_mv max dev from=$&tread2 to=$&tend
-meas tran at_read2 max_at dev from=$&tread2 to=$&tend
-let tend = tread3 + tperiod
-meas tran exc_read3_mv max dev from=$&tread3 to=$&tend
-meas tran at_read3 max_at dev from=$&tread3 to=$&tend
-let tend = tread4 + tperiod
-meas tran exc_read4_mv max dev from=$&tread4 to=$&tend
-meas tran at_read4 max_at dev from=$&tread4 to=$&tend
-let tend = tread5 + tperiod
-meas tran exc_read5_mv max dev from=$&tread5 to=$&tend
-meas tran at_read5 max_at dev from=$&tread5 to=$&tend
-let tend = tread6 + tperiod
-meas tran exc_read6_mv max dev from=$&tread6 to=$&tend
-meas tran at_read6 max_at dev from=$&tread6 to=$&tend
-let exc_at_read1_ns = 1e9*(at_read1 - tread1)
-let exc_at_read2_ns = 1e9*(at_read2 - tread2)
-let exc_at_read3_ns = 1e9*(at_read3 - tread3)
-let exc_at_read4_ns = 1e9*(at_read4 - tread4)
-let exc_at_read5_ns = 1e9*(at_read5 - tread5)
-let exc_at_read6_ns = 1e9*(at_read6 - tread6)
-print exc_read1_mv exc_read2_mv exc_read3_mv exc_read4_mv exc_read5_mv exc_read6_mv
-print exc_at_read1_ns exc_at_read2_ns exc_at_read3_ns exc_at_read4_ns exc_at_read5_ns exc_at_read6_ns
-
-* bias deviation over the same cycles, from the idle value before the first read
+let k = 1
+while k le nreads
+  let t0 = tread$&k
+  let t1 = t0 + tperiod
+  let in_read = in_read + (time ge t0)*(time lt t1)
+  let k = k + 1
+end
 meas tran vbn_idle find v(ibn) at=$&tstart
 meas tran vclamp_idle find v(vclamp) at=$&tstart
 let vbn_dev_mv = 1000*vecmax(abs(v(ibn) - vbn_idle)*in_read)

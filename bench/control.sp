@@ -5,6 +5,7 @@ heath-clamp control and row decoder timing
 .include ../spice/row_decoder.spice
 .include ../build/xschem/predecoder.spice
 .include ../build/xschem/wl_driver.spice
+.include ../spice/bias.spice
 .option method=gear reltol=1e-4
 
 * loads
@@ -122,7 +123,15 @@ xcontrol CLK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS control
 xdecoder AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 VDD VSS row_decoder
++ WL14 WL15 VBWP VBN VDD VSS row_decoder
+
+* word-line sources from the bias block, as in the macro. The IBN reference
+* is on before the supply ramps, so VBN is settled from the start and the
+* decoupling on it does not delay the first cycle.
+ivbn VDD VBN 10u
+vclamp VCL_SRC 0 pwl(0 0 1n {vdd-0.25})
+rclamp VCL_SRC VCLAMP 100
+xbias VBN VBP VBC VBWP VCLAMP VDD VSS bias
 
 xlse SE VSS enable_load
 xlsen SE_N VSS enable_load

@@ -14,12 +14,23 @@
 .include ../build/xschem/wl_driver.spice
 .include ../build/bench/macro.spice
 
-* power-up from 0 V everywhere (uic), supplies and the IBN reference ramping
-* together
-VDD VDD 0 pwl(0 0 10n {vdd})
-VCL VCL_SRC 0 pwl(0 0 10n {vdd-0.25})
+* Start from an operating point with the supplies up, so VBN and VCLAMP are
+* settled before the first edge. The stimulus sets every cell by .ic.
+VDD VDD 0 {vdd}
+VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
-IIBN VDD IBN pwl(0 0 10n 10u)
+IIBN VDD IBN 10u
+
+* control idle
+.nodeset v(xmacro.xcontrol.cyc)=0 v(xmacro.xcontrol.cyc_buf)=0 v(xmacro.xcontrol.cyc_n)={vdd}
+.nodeset v(xmacro.xcontrol.end_n)={vdd} v(xmacro.xcontrol.start_n)={vdd} v(xmacro.xcontrol.open)={vdd}
+.nodeset v(xmacro.xcontrol.tap0)=0 v(xmacro.xcontrol.tap1)=0 v(xmacro.xcontrol.tap2)=0 v(xmacro.xcontrol.tap3)=0
+.nodeset v(xmacro.xcontrol.tap3b)=0 v(xmacro.xcontrol.tap4)=0 v(xmacro.pre_n)=0 v(xmacro.se_n)={vdd} v(xmacro.wde)=0
+
+* This line comes after the corner's header, so it replaces the gear and
+* reltol=1e-4 of the configuration, which only the ramped power-up needed.
+* Trap at 2e-4 reads within 1 % of that energy in about half the CPU time.
+.option klu method=trap reltol=2e-4 noinit
 
 XMACRO CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -66,7 +77,7 @@ CQ15 Q15 0 10f
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(vdd) i(vdd) v(vcl_src) i(vcl) v(vclamp) v(ibn) v(clk)
-tran 0.5n $&tstop 0 1n uic
+tran 0.5n $&tstop 0 1n
 
 * energy of a read: both supplies over the reads of the first pass
 let power = -v(vdd)*i(vdd) - v(vcl_src)*i(vcl)

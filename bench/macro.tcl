@@ -3,8 +3,8 @@
 # Started by signoff from the project root with SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST and SIGNOFF_VDD set. Each part is bench/macro.sp with the
 # corner's header and cells in place of its own includes and a stimulus for its
-# four words. The bits of the parts add up, and the figures of one read are
-# averaged over them.
+# four words, and starts from its own operating point. The bits of the parts
+# add up, and the figures of one read are averaged over them.
 
 proc fail {message} {
     puts stderr "macro: $message"
@@ -24,6 +24,12 @@ set file [open [file join $root bench macro.sp]]
 set template [split [read $file] \n]
 close $file
 
+# Where the netlist brings the drawn column, its extracted form replaces the
+# schematic one that the deck includes.
+set file [open $::env(SIGNOFF_NETLIST)]
+set drawn_column [regexp -nocase -line {^\.subckt column } [read $file]]
+close $file
+
 # part decks
 for {set part 0} {$part < $parts} {incr part} {
     set place [file join $folder part$part]
@@ -36,6 +42,7 @@ for {set part 0} {$part < $parts} {incr part} {
         ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" ".include $stdcells"]
     foreach line [lrange $template 1 end] {
         if {[regexp {^\.param vdd=} $line] || [regexp {^\.include \.\./build/xschem/} $line]} continue
+        if {$drawn_column && [regexp {^\.include \.\./spice/column\.spice} $line]} continue
         set line [string map [list ../spice/ $root/spice/ ../build/bench/macro.spice [file join $place stimulus.spice]] $line]
         lappend deck $line
     }
@@ -82,7 +89,10 @@ for {set part 0} {$part < $parts} {incr part} {
     puts -nonewline $file $text
     close $file
     if {$log($part,status) ne "ok"} { fail "ngspice of part $part: $log($part,status)" }
-    foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {failed!}} {
+    # A cell whose .ic names no node, or an operating point that falls back to
+    # a transient one, leaves cells between their states, so that run is void.
+    foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {failed!} {Transient op started}
+            {IC on non-existent node}} {
         if {[regexp -line -nocase $pattern $text line]} { fail "part $part: $line (see part$part/run.log)" }
     }
     foreach {list name} {energy read_energy_pj vclamp_min vclamp_min_v charge vclamp_charge_per_write_pc vbn vbn_at_first_read_v} {

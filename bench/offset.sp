@@ -17,7 +17,7 @@ VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
 IIBN VDD IBN 10u
-XBIAS IBN VBP VBC VCLAMP VDD 0 bias
+XBIAS IBN VBP VBC VBWP VCLAMP VDD 0 bias
 
 * one read of word 15, CLK rising at 2 ns
 VCLK CLK_SRC 0 pwl(0 0 2n 0 2.05n {vdd})
@@ -53,7 +53,7 @@ XCONTROL CLK CS WE A0 A1 A2 A3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD 0 control
 XDECODER AL0 AL1 AL2 AL3 WLEN
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBWP IBN VDD 0 row_decoder
 
 * the measured column, with an ammeter between each bitline and its cells
 XCELL0 BL_CELLS BLB_CELLS WL0 VDD 0 bitcell
@@ -112,7 +112,8 @@ BSEARCH BLB_CELLS 0 I={ratio}*i(VMCELL)
 * block in place, so its cycle state is given as idle.
 .nodeset v(xcontrol.cyc)=0 v(xcontrol.cyc_buf)=0 v(xcontrol.cyc_n)={vdd} v(xcontrol.end_n)={vdd}
 .nodeset v(xcontrol.start_n)={vdd} v(xcontrol.open)={vdd}
-.nodeset v(xcontrol.tap1)=0 v(xcontrol.tap2)=0 v(xcontrol.tap3)=0 v(xcontrol.tap4)=0
+.nodeset v(xcontrol.tap0)=0 v(xcontrol.tap1)=0 v(xcontrol.tap2)=0 v(xcontrol.tap3)=0 v(xcontrol.tap3b)=0
+.nodeset v(xcontrol.tap4)=0 v(pre_n)=0 v(se_n)={vdd} v(wde)=0
 
 * wire estimates, as in the column
 CBL_FAR BL_CELLS 0 6f
@@ -135,14 +136,14 @@ CL_WL15 WL15 0 30f
 set num_threads=1
 
 * the cell alone: its current at SAE, less the leakage of the idle column
-tran 10p 5n 0 50p
+tran 10p 6.5n 0 50p
 meas tran t_sae when v(sae)=$&vhalf rise=1
 meas tran i_idle find i(vmbl) at=1.9n
 meas tran i_at_sae find i(vmbl) at=$&t_sae
 let i_cell = i_at_sae - i_idle
 let i_cell_ua = i_cell*1e6
 print i_cell_ua
-meas tran q_alone find v(q) at=4.9n
+meas tran q_alone find v(q) at=6.4n
 
 * R5: mirror drains beside the clamp level at SAE
 meas tran md_at_sae find v(xsense.md) at=$&t_sae
@@ -152,23 +153,32 @@ compose mirror_drains values $&md_at_sae $&mdb_at_sae
 let mirror_drain_dev_mv = 1000*vecmax(abs(mirror_drains - vclamp_at_sae))
 print mirror_drain_dev_mv
 
+* R17: the latch inputs are held until SAE, so they must stand together just
+* before it
+let t_before_sae = t_sae - 20p
+meas tran in_before_sae find v(in) at=$&t_before_sae
+meas tran inb_before_sae find v(inb) at=$&t_before_sae
+let latch_input_diff_mv = 1000*(in_before_sae - inb_before_sae)
+print latch_input_diff_mv
+
 * The cell must win against nothing, otherwise the search below has no bracket.
 if q_alone > vhalf
   echo Error: the cell alone read as a 1, so the search has no bracket
 end
 
-* Bisection on the ratio that ties the latch, between 0 and 2. Shell variables
-* carry the bracket, because every tran makes a new plot and vectors stay
-* behind in the old one.
-set low = 0
-set high = 2
-repeat 7
+* Bisection on the ratio that ties the latch, between 0.4 and 1.6, which holds
+* offsets up to twice the limit; six halvings leave 1.9 % of the cell current.
+* Shell variables carry the bracket, because every tran makes a new plot and
+* vectors stay behind in the old one.
+set low = 0.4
+set high = 1.6
+repeat 6
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam ratio = $middle
   reset
-  tran 10p 5n 0 50p
-  meas tran q_end find v(q) at=4.9n
+  tran 10p 6.5n 0 50p
+  meas tran q_end find v(q) at=6.4n
   if q_end > vhalf
     set high = $middle
   else

@@ -5,6 +5,7 @@
 .include ../spice/row_decoder.spice
 .include ../build/xschem/predecoder.spice
 .include ../build/xschem/wl_driver.spice
+.include ../spice/bias.spice
 .csparam vhalf={vdd/2}
 
 VDD VDD 0 {vdd}
@@ -52,7 +53,13 @@ XCONTROL CLK CS WE A0 A1 A2 A3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD 0 control
 XDECODER AL0 AL1 AL2 AL3 WLEN
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 row_decoder
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBWP VBN VDD 0 row_decoder
+
+* word-line sources from the bias block, as in the macro
+IVBN VDD VBN 10u
+VCL VCL_SRC 0 {vdd-0.25}
+RCL VCL_SRC VCLAMP 100
+XBIAS VBN VBP VBC VBWP VCLAMP VDD 0 bias
 
 * enable and word-line loads, as in the macro
 CL_SE SE 0 230f
@@ -70,7 +77,8 @@ CL_DL1 DL1 0 12f
 * block in place, so its cycle state is given as idle.
 .nodeset v(xcontrol.cyc)=0 v(xcontrol.cyc_buf)=0 v(xcontrol.cyc_n)={vdd} v(xcontrol.end_n)={vdd}
 .nodeset v(xcontrol.start_n)={vdd} v(xcontrol.open)={vdd}
-.nodeset v(xcontrol.tap1)=0 v(xcontrol.tap2)=0 v(xcontrol.tap3)=0 v(xcontrol.tap4)=0
+.nodeset v(xcontrol.tap0)=0 v(xcontrol.tap1)=0 v(xcontrol.tap2)=0 v(xcontrol.tap3)=0 v(xcontrol.tap3b)=0
+.nodeset v(xcontrol.tap4)=0 v(pre_n)=0 v(se_n)={vdd} v(wde)=0
 
 .control
 set num_threads=1

@@ -9,9 +9,10 @@
 
 set period 10e-9
 set edge 50e-12
-set first_edge(macro) 300e-9
-set first_edge(access) 300e-9
+set first_edge(macro) 10e-9
+set first_edge(access) 10e-9
 set first_edge(standby) 10e-9
+set first_edge(column) 10e-9
 set settle 1e-9
 set strobe 9e-9
 
@@ -42,15 +43,27 @@ proc schedule_macro {{first 0} {count 16}} {
 # Reads of the far row. Every read from the second on changes Q: read 2 comes
 # from the disabled state, reads 3 and 6 follow a read of the other data, and
 # reads 4 and 5 follow a write of the opposite data into another word, which
-# leaves the other bitline of every column to be restored.
+# leaves the other bitline of every column to be restored. Words 14 and 15
+# start as ones and zeros from .ic (initial_word), in place of two writes.
 proc schedule_access {} {
     set one [string repeat 1 16]
     set zero [string repeat 0 16]
     return [list \
-        [list w 15 $zero] [list w 14 $one] [list r 14 $one] [list idle 0 $zero] \
+        [list r 14 $one] [list idle 0 $zero] \
         [list r 15 $zero] [list r 14 $one] \
         [list w 13 $one] [list r 15 $zero] \
         [list w 12 $zero] [list r 14 $one] [list r 15 $zero]]
+}
+
+# One drawn column on its own: every read either follows a write of the
+# opposite data into another word or changes the data read, and the cells of
+# words 13 to 15 start from .ic in the deck with the supplies already up.
+proc schedule_column {} {
+    set one [string repeat 1 16]
+    set zero [string repeat 0 16]
+    return [list \
+        [list w 15 $zero] [list r 15 $zero] [list w 14 $one] [list r 15 $zero] \
+        [list r 14 $one] [list w 13 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
 # Standby: CS low and the clock stopped, as the SoC leaves the macro, so the
@@ -61,6 +74,21 @@ proc schedule_access {} {
 proc schedule_standby {} {
     set zero [string repeat 0 16]
     return [list [list hold 0 $zero] [list hold 0 $zero] [list hold 0 $zero]]
+}
+
+# Storage nodes of one cell. The benches that start from these .ic lines
+# simulate the drawn column extracted, and its flat netlist names a cell's
+# nodes xcellM_q and xcellM_qb.
+proc cell_nodes {bit word} {
+    set cell xmacro.xcol$bit.xcell$word
+    return [list ${cell}_q ${cell}_qb]
+}
+
+# cell contents at the start of a run that begins from .ic
+proc initial_word {name word} {
+    if {$name eq "access" && $word == 15} { return [string repeat 0 16] }
+    if {$name eq "access" && $word == 14} { return [string repeat 1 16] }
+    return [checkerboard $word 0]
 }
 
 proc edges {levels} {
@@ -87,7 +115,7 @@ proc pwl {points} {
 }
 
 if {$argc != 2 && $argc != 4} {
-    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|standby OUT ?FIRST_WORD WORDS?"
+    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|standby|column OUT ?FIRST_WORD WORDS?"
     exit 2
 }
 lassign $argv name out first count
@@ -171,19 +199,41 @@ set count 0
 foreach time $reads {
     puts $file ".csparam tread[incr count]=$time"
 }
+
+# the bit that Q15 must hold at the end of each read
+set count 0
+foreach line $expect {
+    puts $file ".csparam qexpect[incr count]=[string index [lindex $line 2] 0]"
+}
 puts $file "VCLK CLK_SRC 0 [pwl [edges $clock]]"
 puts $file "RCLK CLK_SRC CLK 1k"
 foreach pin $pins {
     puts $file "V$pin ${pin}_SRC 0 [pwl [edges $track($pin)]]"
     puts $file "R$pin ${pin}_SRC $pin 1k"
 }
-if {$name eq "standby"} {
+if {$name in {standby access}} {
     for {set word 0} {$word < 16} {incr word} {
-        set bits [checkerboard $word 0]
+        set bits [initial_word $name $word]
         for {set bit 0} {$bit < 16} {incr bit} {
             set value [string index $bits [expr {15 - $bit}]]
-            set cell xmacro.xcol$bit.xcell$word
-            puts $file ".ic v($cell.q)=[expr {$value ? 1.0 : 0}] v($cell.qb)=[expr {$value ? 0 : 1.0}]"
+            foreach {q qb} [cell_nodes $bit $word] {
+                puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}] v($qb)=[expr {$value ? 0 : 1.0}]"
+            }
+        }
+    }
+}
+
+# Every cell of the macro starts with the complement of its first write, so the
+# first pass flips every bit. Only q is held: the operating point pays for each
+# held node with a search through the whole matrix on every iteration.
+if {$name eq "macro"} {
+    for {set word 0} {$word < 16} {incr word} {
+        set bits [checkerboard $word 1]
+        for {set bit 0} {$bit < 16} {incr bit} {
+            set value [string index $bits [expr {15 - $bit}]]
+            foreach {q qb} [cell_nodes $bit $word] {
+                puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}]"
+            }
         }
     }
 }

@@ -124,8 +124,13 @@ says so.
    * - R11
      - No configuration judges the drawn slice.
      - high
-     - Comes with the layout: signoff/column.toml of kind analog.
-     - Not built yet, listed in signoff/pending.
+     - signoff/column.toml of kind analog judges the slice drawn by
+       layout/column.tcl (DRC, LVS, extraction) with a one-column read bench,
+       and layout/rules.tcl measures LU.b and the wide-metal spacing on its
+       GDS. A planted spacing error in the bitline runs against it.
+     - column.toml in CI. Outcome: DRC and LVS pass, LU.b worst 10.3 um and no
+       wide-metal violation (rules.tcl); the column reads 5 of 5 at all five
+       corners extracted, and its excursion row is open (column_read runs).
    * - R12
      - IBN alone is twice the standby stretch limit.
      - low
@@ -133,6 +138,79 @@ says so.
        returns before the first read.
      - standby bench with IBN off and the clock stopped, at ff. Outcome:
        7.2 uA against the 5 uA stretch limit (standby run at ff).
+   * - R13
+     - ss, -40 C: the precharge releases about 0.35 ns after CLK, before SE,
+       so the loops start on floating bitlines.
+     - high
+     - SE first; the precharge releases at tap 0 once the loops have settled
+       against the held lines, the word line rises at tap 1, the precharge
+       takes the lines back at tap 3 before the word line falls, and SE falls
+       last.
+     - access bench, excursion printed at each edge. Outcome: the order holds
+       at every corner (control runs, enable_order met); the SE edge still
+       moves the held lines 53 to 115 mV, because the feed gates stand 50 to
+       100 mV above VBP when SE rises (one-column read deck at ss, tt, ff).
+   * - R14
+     - ss, -40 C: a write of opposite data drags VBP and the parked gates up
+       through 16 Miller capacitors; the next read misreads.
+     - high
+     - A switch at the bitline end of each Miller capacitor, open while SE is
+       low, with that plate parked at VCLAMP; VBP from a replica feed whose
+       drain a VBC cascode holds at the clamp level, at the bleed current, with
+       no static driver.
+     - access bench, reads after a write of the opposite data, parked-gate
+       error printed. Outcome: every read after a write returns the right data
+       at every corner (one-column read deck; column_read runs on the
+       extracted column).
+   * - R15
+     - ff, 1.32 V, 105 C: the word-line rise outruns a loop whose drive does
+       not follow the cell current.
+     - high
+     - The word line rises and falls at a fixed 80 uA from the IBN reference
+       (about 0.5 ns at every corner), the tails carry 60 uA and the bleed
+       20 uA. The loop drive still does not follow the cell current.
+     - access bench at ff and fs. Outcome: not met. Three attempts are in the
+       design notes; the best reached 53 to 60 mV at ss, 105 mV at tt and
+       158 mV at ff, and the feed sizes that the offset needs brought it back
+       to 85, 124 and 169 mV (one-column read deck). bitline_excursion open,
+       listed with its figures.
+   * - R16
+     - ss, -40 C: the word-line fall overshoots the bitline by about 90 mV.
+     - medium
+     - The precharge takes the lines back before the word line falls, and
+       the fall is the same fixed-current ramp as the rise.
+     - access bench, excursion at the word-line fall. Outcome: 75 to 94 mV at
+       that edge (one-column read deck at ss, tt and ff); open with R15.
+   * - R17
+     - ss, -40 C: the latch pair regenerates before SAE.
+     - high
+     - Resets with full gate drive hold both latch inputs at VSS until SAE
+       and an equaliser ties them two gates longer; the NMOS pair decides
+       alone, the PMOS pair joins four gates later. Feed and mirror are
+       16 um / 0.26 um, the bleeds 8 um / 2 um, the cascodes 8 um, with VBC
+       set between the bleed and the cell current so the mirrors stay
+       saturated.
+     - offset bench at ss, -40 and 105 C, 30 samples, with the latch input
+       difference before SAE printed. Outcome: -0.9 % at -40 C and +0.9 % at
+       105 C without mismatch (offset runs); the sampled figure is in the
+       README results.
+   * - R18
+     - tt: the energy margin is nearly used up.
+     - medium
+     - The read got longer by the loop settling before the precharge release
+       and the word-line ramps, and the tails and bleeds grew. The mirror
+       branches are not switched off after the decision: cutting them steps
+       the mirror drains and kicks the feed gates in the middle of the read.
+     - macro bench, read_energy at tt. Outcome: in the README results.
+   * - R19
+     - CI cannot hold the drawn column, the model and the faults.
+     - high
+     - The macro and access benches start from an operating point with the
+       cells set by .ic instead of a ramped power-up; the macro decks run with
+       trapezoidal integration at reltol 2e-4; the access bench drops two
+       writes for .ic; the offset search takes six halvings; the circuit fault
+       runs on the loop bench.
+     - the clean-clone CI time and the core-minute table in the README.
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.

@@ -1,18 +1,30 @@
 * heath-clamp bias: IBN diode, VBP and VBC replicas, decoupling
 
-.subckt bias VBN VBP VBC VCLAMP VDD VSS
+.subckt bias VBN VBP VBC VBWP VCLAMP VDD VSS
 
 * IBN diode, 10 uA from the SoC
 XDIODE VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* VBP: diode PMOS matched to the feed, carrying one bleed current
-XVBP_P VBP VBP VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XVBP_N VBP VBN VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+* VBP: the gate of a feed that carries one bleed with its drain at the clamp
+* level. The cascode takes its gate from VBC, so at the bleed current it holds
+* the replica's drain at VCLAMP, and the replica's gate is VBP. The switch is
+* half the feed switch, since it carries one current where that carries two.
+XVBP_SW VBP_S VSS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XVBP_F VBP_D VBP VBP_S VDD sg13_lv_pmos w=16u l=0.26u ng=4
+XVBP_C VBP VBC VBP_D VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XVBP_N VBP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 
-* VBC: diode PMOS matched to the cascode, from VCLAMP, so a cascode at the
-* bleed current puts its source at the clamp level
-XVBC_P VBC VBC VCLAMP VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XVBC_N VBC VBN VSS VSS sg13_lv_nmos w=3u l=1u ng=1
+* VBC: diode PMOS matched to the cascode, from VCLAMP, so a cascode at 30 uA,
+* between the bleed and the cell current, puts its source at the clamp level
+XVBC_P VBC VBC VCLAMP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XVBC_N VBC VBN VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+
+* VBWP: word-line rise sources, one IBN current in a diode. Its decoupling
+* goes to VSS and outweighs the 16 source gates, so VBWP starts low at
+* power-up and the diode pulls it up within a few ns; coupled to VDD it rose
+* with the supply and the 10 uA took over 30 ns to bring it down.
+XVBWP_P VBWP VBWP VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
+XVBWP_N VBWP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * decoupling, 5 pF or more on VCLAMP and VBN
 * 1.1 pF for each 100 um2 gate at the 0.45 V of VBN, 1.24 pF at VCLAMP
@@ -28,5 +40,7 @@ XDC_BN4 VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 XDC_BN5 VSS VBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 XDC_BP1 VDD VBP VDD VDD sg13_lv_pmos w=5u l=5u ng=1
 XDC_BC1 VSS VBC VSS VSS sg13_lv_nmos w=5u l=5u ng=1
+XDC_WP1 VSS VBWP VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+XDC_WP2 VSS VBWP VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 .ends bias

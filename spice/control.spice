@@ -51,7 +51,13 @@ xcycn CYC_N CYC END_N VDD VSS sg13g2_nand2_1
 xcycfast CYC_FAST CYC VDD VSS sg13g2_buf_2
 
 * precharge release
-xpredrive PRE_DRIVE CYC VDD VSS sg13g2_inv_2
+* A write releases the bitlines at the clock edge and holds them released to
+* the end of the cycle. A read releases them only at tap 0, once the clamp
+* loops have settled against the held lines, and takes them back at tap 3,
+* before the word line falls.
+xprewrite PRE_WRITE_N CYC_FAST WE_Q VDD VSS sg13g2_nand2_1
+xpreread PRE_READ_N TAP0 TAP3_N VDD VSS sg13g2_nand2_1
+xpredrive PRE_DRIVE PRE_WRITE_N PRE_READ_N VDD VSS sg13g2_and2_2
 xpren PRE_N PRE_DRIVE VDD VSS sg13g2_inv_8
 xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_1
 xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
@@ -61,13 +67,17 @@ xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 * column, about 45 fF a column, so two inv_16 drive it. SE, which starts the
 * tails and bleeds, is taken from SE_N itself, so the tails never pull on an
 * amplifier or a feed whose source is still off: a feed with its source low
-* drained its bitline 0.38 V into that source at ss. Two inv_8 share SE.
+* drained its bitline 0.38 V into that source at ss. SE follows two gates
+* later still, so the park switches can take back the kick that the rising
+* feed sources put on the parked gates. Two inv_8 share SE.
 xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_2
 xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_4
 xsena SE_N SE_N_BUF VDD VSS sg13g2_inv_16
 xsenb SE_N SE_N_BUF VDD VSS sg13g2_inv_16
-xsea SE SE_N VDD VSS sg13g2_inv_8
-xseb SE SE_N VDD VSS sg13g2_inv_8
+xsedelaya SE_DELAY_A SE_N VDD VSS sg13g2_inv_2
+xsedelayb SE_DELAY_B SE_DELAY_A VDD VSS sg13g2_inv_4
+xsea SE SE_DELAY_B VDD VSS sg13g2_inv_8
+xseb SE SE_DELAY_B VDD VSS sg13g2_inv_8
 
 * timing chain
 * Every tap has CYC_BUF on one input, so all of them clear one gate after the
@@ -76,13 +86,19 @@ xseb SE SE_N VDD VSS sg13g2_inv_8
 * starts at the minimum period.
 xcycbuf CYC_BUF CYC VDD VSS sg13g2_buf_4
 
-* tap 1, word-line enable on: clamp loops settle after SE
-xd1 DELAY1 CYC_BUF VDD VSS sg13g2_buf_1
+* tap 0, precharge release: the loops settle for about 0.3 ns after SE
+xs0a STAGE0_A CYC_BUF CYC_BUF VDD VSS sg13g2_and2_1
+xs0b STAGE0_B STAGE0_A CYC_BUF VDD VSS sg13g2_and2_1
+xtap0 TAP0 STAGE0_B CYC_BUF VDD VSS sg13g2_and2_2
+
+* tap 1, word-line enable on, once the released lines are quiet
+xd1 DELAY1 TAP0 VDD VSS sg13g2_buf_1
 xtap1 TAP1 DELAY1 CYC_BUF VDD VSS sg13g2_and2_2
 
 * tap 2, sense amplifier enable
-* The word line to SAE interval is set by the number of stages here (nine
-* and2 stages, about 0.11 ns each at ss).
+* The word line to SAE interval is set by the number of stages here (eleven
+* and2 stages, about 0.11 ns each at ss), which covers the 0.5 ns word-line
+* ramp and the settling of the loops after it.
 xs2a STAGE2_A TAP1 CYC_BUF VDD VSS sg13g2_and2_1
 xs2b STAGE2_B STAGE2_A CYC_BUF VDD VSS sg13g2_and2_1
 xs2c STAGE2_C STAGE2_B CYC_BUF VDD VSS sg13g2_and2_1
@@ -91,20 +107,27 @@ xs2e STAGE2_E STAGE2_D CYC_BUF VDD VSS sg13g2_and2_1
 xs2f STAGE2_F STAGE2_E CYC_BUF VDD VSS sg13g2_and2_1
 xs2g STAGE2_G STAGE2_F CYC_BUF VDD VSS sg13g2_and2_1
 xs2h STAGE2_H STAGE2_G CYC_BUF VDD VSS sg13g2_and2_1
-xtap2 TAP2 STAGE2_H CYC_BUF VDD VSS sg13g2_and2_2
+xs2i STAGE2_I STAGE2_H CYC_BUF VDD VSS sg13g2_and2_1
+xs2j STAGE2_J STAGE2_I CYC_BUF VDD VSS sg13g2_and2_1
+xtap2 TAP2 STAGE2_J CYC_BUF VDD VSS sg13g2_and2_2
 
-* tap 3, word-line enable off
-xs3 STAGE3 TAP2 CYC_BUF VDD VSS sg13g2_and2_1
-xtap3 TAP3 STAGE3 CYC_BUF VDD VSS sg13g2_and2_1
+* tap 3, precharge back on once the latch comparator has resolved
+xs3a STAGE3_A TAP2 CYC_BUF VDD VSS sg13g2_and2_1
+xs3b STAGE3_B STAGE3_A CYC_BUF VDD VSS sg13g2_and2_1
+xtap3 TAP3 STAGE3_B CYC_BUF VDD VSS sg13g2_and2_1
+xtap3n TAP3_N TAP3 VDD VSS sg13g2_inv_1
+
+* tap 3b, word-line enable off, after the precharge holds the lines
+xtap3b TAP3B TAP3 CYC_BUF VDD VSS sg13g2_and2_1
 
 * tap 4, word line is low: enables off and cycle end
-xd4 DELAY4 TAP3 VDD VSS sg13g2_dlygate4sd1_1
-xtap4 TAP4 DELAY4 TAP3 CYC_FAST VDD VSS sg13g2_and3_1
+xd4 DELAY4 TAP3B VDD VSS sg13g2_dlygate4sd1_1
+xtap4 TAP4 DELAY4 TAP3B CYC_FAST VDD VSS sg13g2_and3_1
 
 * word-line enable
 * CYC_BUF in the NAND keeps WLEN low while the taps clear.
-xtap3n TAP3_N TAP3 VDD VSS sg13g2_inv_1
-xwlendrive WLEN_DRIVE TAP1 TAP3_N CYC_BUF VDD VSS sg13g2_nand3_1
+xtap3bn TAP3B_N TAP3B VDD VSS sg13g2_inv_1
+xwlendrive WLEN_DRIVE TAP1 TAP3B_N CYC_BUF VDD VSS sg13g2_nand3_1
 xwlen WLEN WLEN_DRIVE VDD VSS sg13g2_inv_4
 
 * sense amplifier enable, reads only

@@ -1,6 +1,6 @@
 * heath-clamp row decoder
 .subckt row_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 VDD VSS
++ WL14 WL15 VBWP VBN VDD VSS
 
 * low predecoder, always enabled
 xlow A0 A1 VDD PL0 PL1 PL2 PL3 VDD VSS predecoder
@@ -19,20 +19,20 @@ cph2 PH2 VSS 10f $ wire estimate
 cph3 PH3 VSS 10f $ wire estimate
 
 * word-line drivers, WLi = PL(i mod 4).PH(i div 4)
-xrow0 PL0 PH0 WL0 VDD VSS wl_driver
-xrow1 PL1 PH0 WL1 VDD VSS wl_driver
-xrow2 PL2 PH0 WL2 VDD VSS wl_driver
-xrow3 PL3 PH0 WL3 VDD VSS wl_driver
-xrow4 PL0 PH1 WL4 VDD VSS wl_driver
-xrow5 PL1 PH1 WL5 VDD VSS wl_driver
-xrow6 PL2 PH1 WL6 VDD VSS wl_driver
-xrow7 PL3 PH1 WL7 VDD VSS wl_driver
-xrow8 PL0 PH2 WL8 VDD VSS wl_driver
-xrow9 PL1 PH2 WL9 VDD VSS wl_driver
-xrow10 PL2 PH2 WL10 VDD VSS wl_driver
-xrow11 PL3 PH2 WL11 VDD VSS wl_driver
-xrow12 PL0 PH3 WL12 VDD VSS wl_driver
-xrow13 PL1 PH3 WL13 VDD VSS wl_driver
-xrow14 PL2 PH3 WL14 VDD VSS wl_driver
-xrow15 PL3 PH3 WL15 VDD VSS wl_driver
+xrow0 PL0 PH0 WL0 VBWP VBN VDD VSS wl_driver
+xrow1 PL1 PH0 WL1 VBWP VBN VDD VSS wl_driver
+xrow2 PL2 PH0 WL2 VBWP VBN VDD VSS wl_driver
+xrow3 PL3 PH0 WL3 VBWP VBN VDD VSS wl_driver
+xrow4 PL0 PH1 WL4 VBWP VBN VDD VSS wl_driver
+xrow5 PL1 PH1 WL5 VBWP VBN VDD VSS wl_driver
+xrow6 PL2 PH1 WL6 VBWP VBN VDD VSS wl_driver
+xrow7 PL3 PH1 WL7 VBWP VBN VDD VSS wl_driver
+xrow8 PL0 PH2 WL8 VBWP VBN VDD VSS wl_driver
+xrow9 PL1 PH2 WL9 VBWP VBN VDD VSS wl_driver
+xrow10 PL2 PH2 WL10 VBWP VBN VDD VSS wl_driver
+xrow11 PL3 PH2 WL11 VBWP VBN VDD VSS wl_driver
+xrow12 PL0 PH3 WL12 VBWP VBN VDD VSS wl_driver
+xrow13 PL1 PH3 WL13 VBWP VBN VDD VSS wl_driver
+xrow14 PL2 PH3 WL14 VBWP VBN VDD VSS wl_driver
+xrow15 PL3 PH3 WL15 VBWP VBN VDD VSS wl_driver
 .ends

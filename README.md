@@ -2,7 +2,9 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-This is the first cut in transistors. Every block is a schematic with estimated wire loads; nothing is drawn yet. It writes and reads every word at all five corners, but misses three binding rows: the bitline excursion, the sense offset under mismatch, and read access at ss and -40 C, where a read that follows a write misreads (see `signoff/pending` and `doc/design_notes.md`).
+This is the second cut. The read now starts the clamp loops against bitlines that the precharge still holds, releases them, and only then ramps the word line at a fixed current from the IBN reference. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro and standby benches simulate its extracted netlist. The macro writes and reads all 1024 bits at tt with the drawn column, every read of the access bench at ss returns the right data, the drawn column alone reads correctly at all five corners, and the clamp loop keeps at least 53 degrees of phase margin.
+
+Four binding rows are missed, each listed in `signoff/pending` with its figure: the bitline excursion (158 mV at ss, extracted, against 60 mV), the sense offset at ss, -40 C (mean and 3 sigma from -33.0 to +31.5 % against 30 %), the read access at ss with the drawn column (4.12 ns against 3.5 ns) and the read energy (28.5 pJ against 15 pJ). The first cut met the energy row only because its bench read before VBN had settled. `doc/design_notes.md` gives the attempts made on each.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -87,16 +89,45 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves into `build/xschem/` and writes the bench stimuli into `build/bench/` |
+| `make` | netlists the xschem leaves into `build/xschem/`, writes the bench stimuli into `build/bench/`, and draws the column slice into `build/layout/` (Magic, then a KLayout picture) |
 | `make test` | the tests of our own measurement scripts (`tests/run.tcl`) |
-| `make check` | the test command: build, tests, then `signoff run` on every configuration in `signoff/` |
+| `make rules` | our own measure of LU.b and the wide-metal spacing on the drawn slice (`layout/rules.tcl`); both violation counts must be zero |
+| `make check` | the test command: build, tests, rules, then `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what CI needs, prints `signoff/pending`, then `make check` |
 
-`signoff sim signoff/heath_clamp.toml BENCH --corner tt` runs one bench at one corner while designing.
+`signoff sim signoff/heath_clamp.toml BENCH --corner tt` runs one bench at one corner while designing. The access, macro and standby benches start from .ic lines named for the flat extracted column, so they run only as the configuration gives them, with the drawn column.
+
+Two planted faults run with every `signoff run`: `miller_cap_small` (tests/cases/miller_cap_small.patch, the BL-side Miller capacitor drawn 2.5 um square) must fail clamp_stability on the loop bench, and `bitcell_m2_spacing` (tests/cases/bitcell_m2_spacing.patch, a bitcell Metal2 stripe 0.02 um too wide) must fail DRC of the drawn column.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it. Every case below worked; none needed a mend.
+
+| Crossing | Loop phase margin, deg | Read SNM, mV | Write margin, mV | One-column read, extracted |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C (the ss corner) | 82.9 | see Results | see Results | 5 of 5 reads |
+| ff, 1.08 V, 105 C | 57.7 | 196 | 360 | 5 of 5 |
+| fs, 1.08 V, 105 C (the fs corner) | 80.8 | see Results | see Results | 5 of 5 |
+| ff, 1.32 V, -40 C | 50.9 | 272 | 438 | 5 of 5 |
+| ss devices, res and cap at bcs | 73.2 | 257 | 251 | 5 of 5 |
+| ff devices, res and cap at wcs | 66.5 | 227 | 474 | 5 of 5 |
+
+The loop, snm and wm figures come from `signoff sim` runs of a scratch configuration with these corners (no mismatch), and the reads from runs of the column_read bench of `signoff/column.toml`. The ss and fs rows are corners of the configuration, so their SNM and write margin are the sampled figures in the results table.
 
 ## Run time
 
-A pilot of the whole macro, four cycles after its 300 ns power-up, was timed at ss, 1.08 V, -40 C on one ngspice thread with `method=gear reltol=1e-4` and a 1 ns step limit: 289 s of CPU time for 2754 time points, about 600 steps per 10 ns cycle at about 0.1 s a step. The 96 cycles of the macro bench would take about 100 minutes in one deck, over the 45 minutes that a CI bench may take, so `bench/macro.tcl` runs the macro as four whole-macro decks of four words each, side by side, each from its own power-up, and adds their bits. One part took about 26 minutes at tt with the machine to itself (macro run at tt of the first cut). A whole `make check` runs the five corners of the macro beside the other benches on eight threads: in the CI run of commit 1de91ab its spec group took 4713 s, about 80 minutes, against the 30 minutes that the specification aims at. The model, once built, is meant to carry the longer records.
+The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at tt took 1,324 s of CPU with the ramped power-up and gear at reltol 1e-4. It now starts from an operating point, with every cell set by .ic on its q node and the control block's idle state by .nodeset, so VBN and VCLAMP are settled at the first edge, and the decks run with trapezoidal integration at reltol 2e-4 and KLU: 649 s for the same part, 2.0 times cheaper, with all 256 bits correct and the read energy within 0.4 % of gear at 1e-4 from the same start (part runs at tt, on this cut's netlist before the column was drawn). The cheaper settings were chosen from a cut deck of one word and six cycles:
+
+| Settings, cut deck at tt | CPU s | Points | Rejected | Energy against gear 1e-4 |
+|---|---|---|---|---|
+| ramped power-up, gear 1e-4 | 334 | 3574 | 974 | VBN unsettled |
+| operating point, gear 1e-4, KLU | 278 | 3060 | 902 | reference |
+| operating point, trap 1e-4, KLU | 226 | 2071 | 564 | -0.3 % |
+| operating point, trap 2e-4, KLU (chosen) | 171 | 1505 | 380 | +0.7 % |
+| operating point, trap 3e-4, KLU | 156 | 1286 | 331 | +1.5 % |
+| operating point, trap, default reltol, KLU | 118 | 683 | 133 | +9.3 % |
+
+The default reltol, which stopped the ramped deck on CLK, now runs through at every corner, but costs 3.7 to 9.3 % of the energy. The access bench also starts from an operating point and leaves out the two writes that only set up words 14 and 15, and the offset search takes six halvings over a bracket of 0.4 to 1.6 cell currents. The core-minute table below is from the whole run of `.ci/run` on a clean clone.
 
 ## Layout of the repository
 
@@ -104,7 +135,8 @@ A pilot of the whole macro, four cycles after its 300 ns power-up, was timed at 
 |---|---|
 | `xschem/` | leaf schematics: bitcell, precharge, write_driver, sense_stage, sense_latch, predecoder, wl_driver |
 | `spice/` | hand-written levels above them: column, row_decoder, control (kit cells), bias, heath_clamp |
+| `layout/` | the Magic script of the column slice, its KLayout picture script, and our own LU.b and wide-metal measure |
 | `bench/` | ngspice benches, the stimulus generator and the bit counter |
-| `signoff/` | the configuration, the locked limits and the open list |
-| `tests/` | tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `signoff/` | the configurations (the macro, and the drawn column alone), the locked limits and the open list |
+| `tests/` | tests of the measurement scripts, with their inputs and the planted-fault patches in `tests/cases/` |
 | `doc/` | the datasheet, design notes and the design review |

@@ -2,9 +2,9 @@
 
 256-bit single-port 6T SRAM, 16 words of 16 bits, on IHP SG13G2 (sg13_lv devices and sg13g2_stdcell logic), read with a regulated clamp-mirror current-mode sense stage.
 
-Status: first cut in transistors, every block a schematic with estimated wire loads. Nothing is drawn or extracted yet, so the area is not reported and every figure below is from the schematic. Rows that are not met stand in `signoff/pending`, with their best figures.
+Status: second cut. The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted; the control block, row decoder and bias are schematics. Figures say whether they come from the schematic or the extracted column, and name the run that made them. Rows that are not met stand in `signoff/pending` with their figures.
 
-Every figure names the `signoff sim` run that made it. The corners are those of the locked limits: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 105 C, sf at 1.08 V and -40 C, fs at 1.08 V and 105 C. The whole run's table is in the README.
+The corners are those of the locked limits: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 105 C, sf at 1.08 V and -40 C, fs at 1.08 V and 105 C. The whole run's table is in the README.
 
 ## Operating conditions
 
@@ -34,29 +34,28 @@ Every figure names the `signoff sim` run that made it. The corners are those of 
 
 ## Cycle
 
-A rising edge of CLK with CS high closes the input latches and starts a cycle that times itself; the latches reopen only once CLK is low and the cycle has ended. A read first lowers SE_N, which turns on the sources of the feeds and amplifier loads, then raises SE (tails and bleeds), the word line about 0.6 ns after SE at ss, and SAE about 0.8 ns after the word line (control run at ss). A write opens the precharge, raises WDE only after that, pulses the word line, drops WDE after the word line has fallen and only then closes the precharge.
+A rising edge of CLK with CS high closes the input latches and starts a cycle that times itself; the latches reopen only once CLK is low and the cycle has ended. A read lowers SE_N, which powers the feeds, and raises SE two gates later, which starts the tails, bleeds and amplifier loads while the precharge still holds both bitlines at VCLAMP. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back, at tap 3b the word line falls at the same fixed current, and SE falls with the end of the cycle. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, drops WDE after the word line has fallen and only then closes the precharge.
 
-| Figure | tt | ss | ff |
+| Figure, ns from the clock edge (one-column read deck, schematic) | tt | ss | ff |
 |---|---|---|---|
-| Clock edge to SE, ns (control runs) | 0.33 | 0.52 | 0.24 |
-| SE to word line, ns (control runs) | 0.38 | 0.61 | 0.28 |
-| Word line to SAE, ns (control runs) | 0.50 | 0.82 | 0.37 |
+| SE at 50 % | 0.56 | 0.86 | 0.42 |
+| Precharge release | 0.72 | 1.11 | 0.54 |
+| Word line at 50 % | 1.26 | 1.85 | 1.01 |
+| SAE at 50 % | 1.67 | 2.68 | 1.24 |
+| Q at 50 %, schematic column | 2.07 | 3.29 | 1.58 |
 
 ## Read access
 
-Clock edge at 50 % to the far Q at 50 %, the far row and the far column, worst of a read from the disabled state, after a read of the other data and after a write of the opposite data into another word (access runs).
+Clock edge at 50 % to the far Q at 50 %, the far row and the far column, worst of a read from the disabled state, after a read of the other data and after a write of the opposite data into another word. A read whose Q is wrong at the end of its cycle counts as a misread and takes the whole cycle.
 
-| Corner | -40 C | nominal | 105 C |
-|---|---|---|---|
-| tt, 1.2 V | 1.63 ns | 1.65 ns | 1.69 ns |
-| ss, 1.08 V | misread (see below) | (nominal is -40 C) | 2.63 ns |
-| ff, 1.32 V | | 1.21 ns (105 C) | |
-| sf, 1.08 V | | 2.14 ns (-40 C) | |
-| fs, 1.08 V | | 2.11 ns (105 C) | |
+| Corner | Extracted column (access runs at ss) | Schematic column (one-column read deck) |
+|---|---|---|
+| ss, 1.08 V, -40 C | 4.12 ns, no misread | 3.29 ns |
+| ss, 1.08 V, 105 C | 4.09 ns, no misread | |
+| tt, 1.2 V, 27 C | | 2.07 ns |
+| ff, 1.32 V, 105 C | | 1.58 ns |
 
-The tt row is from the access run at tt at three temperatures; the others are from the access runs of the CI run of 1de91ab.
-
-At ss and -40 C the read that follows a write of the opposite data into another word returns the old data (access run at ss). The cause and the planned fix are in the design notes; the row is open.
+The extracted figure misses the 3.5 ns of the specification. The drawn wires slow the latch comparator's local timing and the output latch by about 0.8 ns.
 
 ## Setup and hold
 
@@ -66,23 +65,29 @@ See the table in the README (setup_hold runs at every corner). At ss the address
 
 | Figure | Value | Run |
 |---|---|---|
-| Energy of a 16-bit read, tt | 11.9 pJ | macro run at tt |
-| Energy of a 16-bit read, ss, ff, sf, fs | 12.4, 12.8, 11.3, 10.8 pJ | macro runs at those corners |
-| Charge drawn from VCLAMP per write | 0.71 to 0.88 pC | macro runs at every corner |
-| Standby supply current, ff, IBN off, clock stopped | 7.2 uA | standby run at ff |
+| Energy of a 16-bit read, tt | 28.5 pJ | macro run at tt, extracted column |
+| Standby supply current, ff, IBN off, clock stopped | 21.1 uA | standby run at ff, extracted column |
+
+The read energy misses the 15 pJ of the specification. The first cut's 11.9 pJ was read before VBN had settled; the design notes give the breakdown.
 
 ## Sense stage
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side | 48.0 deg (ff) to 60.8 deg (fs) | loop run at every corner |
-| Bitline excursion from the clamp level during a read | 116 mV (sf) to 233 mV (ff); no value at ss, -40 C | access runs of the CI run of 1de91ab |
-| Input-referred offset, ss, 105 C, 30 samples | -32 to +66 % of the cell current, sigma 25 % | offset run at ss with mismatch |
-| Input-referred offset, ss, -40 C, 30 samples | 26 samples beyond 75 % either way | offset run at ss with mismatch |
-| Mirror drains from the clamp level at SAE, ss | 82 to 98 mV | offset run at ss with mismatch |
-
-The excursion and the offset miss their limits of 60 mV and 30 %. Both come from the start of the read: the feed gates are parked away from their operating level, and the latch pair regenerates before SAE. The design notes give the waveforms and the next steps.
+| Clamp loop phase margin, worse side | 53.7 deg (sf) to 80.8 deg (fs) | loop run at every corner |
+| Bitline excursion from the clamp level during a read | 158 to 161 mV at ss, extracted | access runs at ss |
+| Bitline excursion, column alone | 92 (sf) to 162 mV (ff), extracted | column.toml run |
+| Input-referred offset, ss, -40 C, 30 samples | mean -0.8 %, 3 sigma span -33.0 to +31.5 % of the cell current | offset run at ss with mismatch |
+| Mirror drains from the clamp level at SAE, ss | 42 mV | offset run at ss, no mismatch |
 
 ## Function
 
-The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words from power-up. bits_correct is 1024 of 1024 at all five corners (macro runs at tt, ss, ff, sf and fs).
+The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words, each from an operating point with the cells set by .ic. bits_correct is 1024 of 1024 at tt with the extracted column (macro run at tt); the other corners are in the README results.
+
+## Layout
+
+![Column slice](column.png)
+
+The column slice is 8.0 um wide and 201 um tall, 1,606 um2 (column.toml run). The bitcell array takes 20.6 um of the height and the sense stage and latch comparator about 165 um; the periphery is not compacted. Sixteen slices make about 25,700 um2 of columns. The decoder, control block and bias are not drawn, so the area of the whole macro is not given yet.
+
+The picture is `build/layout/column.png`, made by `make layout` (`klayout -zz -r layout/column_png.py`) and copied here.

@@ -1,6 +1,123 @@
 # Design notes
 
-Each failure met while building the first cut, with its cause and its fix.
+Each failure met while building the macro, with its cause and its fix. The
+second cut (read order, sense stage, latch and word line) comes first; the
+first cut's notes follow it. Figures from the one-column read deck were read
+off a development copy of the column bench (control block, decoder, bias and
+one column with its wire estimates, five reads after writes of opposite data)
+run with ngspice at the named corner; they are not CI runs.
+
+## Second cut
+
+**The precharge released the bitlines before the loops started.** PRE_N rose
+about 0.35 ns after CLK and SE only at 0.5 ns at ss, so the loops started on
+floating lines. Fix: SE first, the precharge releases at tap 0 of the delay
+chain once the loops have settled against the held lines, the word line rises
+at tap 1; at the end the precharge takes the lines back at tap 3, the word line
+falls at tap 3b and SE falls with the end of the cycle.
+
+**A write dragged VBP and the parked gates.** The Miller capacitors of 16
+columns coupled the write swing into the parked feed gates and VBP (0.15 V at
+ss). Fix: a PMOS switch at the bitline end of each Miller capacitor, open while
+SE is low, with that plate parked at VCLAMP; VBP now comes from a replica feed
+whose drain a VBC cascode holds at the clamp level, at the bleed current.
+
+**The latch pair regenerated before SAE.** Fix: the latch inputs are held at
+VSS by NMOS resets and an equaliser whose gates see the full supply until SAE.
+The NMOS pair decides on the mirror currents after SAE, the PMOS pair joins
+later, and an output latch samples on a local enable and holds Q.
+
+**Systematic offset of +29 % after the latch change.** The offset deck at ss
+(no mismatch) tied at 1.29 cell currents. The sampling inverter loaded INB
+only, and SAE came right at the end of the new word-line ramp. Fix: a dummy
+inverter on IN and two more delay stages before SAE; the same deck then read
++0.9 %.
+
+**The mirrors worked in triode at ss, -40 C.** The cell-side mirror drain sat
+80 mV above the clamp level (offset deck at ss), because the 4 um cascode's
+source moved with its current and VBC was set at the bleed current. With
+mismatch, 2 of 8 samples tied beyond 38 %. Fix: an 8 um cascode and VBC set
+at 30 uA, between the bleed and the cell current; the mirror drains then sat
+within 42 mV of the clamp level.
+
+**The PMOS pair of the latch decided on its own mismatch.** It joined two gates
+after the resets let go, before the NMOS pair had built a difference, and its
+current mismatch outweighed the input difference (one sample tied at +33 %).
+Fix: four gates of delay before the header and a 0.26 um PMOS pair; the same
+sample then tied at +22 %, and the remaining spread came from the feed and
+mirror pairs and the bleeds (2 uA between the mirror outputs at a ratio of 1,
+measured with ammeters at the latch inputs). Fix: 16 um / 0.26 um feeds and
+mirrors and 8 um / 2 um bleeds.
+
+**Phase margin fell to 40 degrees at ff.** The Miller switch, a 60 uA tail and
+then the larger feed moved the bleed-side pole. Fix: a 20 uA bleed and a
+6.5 um square Miller capacitor; the loop bench then read at least 53.7 degrees
+(sf, bleed-only side).
+
+**The feed gates jumped when SE_N fell.** The amplifier loads pulled FG up
+before the tails ran, and the rising feed sources kicked it through Cgs, so FG
+stood 65 to 100 mV above VBP at SE and the bleed pulled the held line down.
+Fix: the loads take their source from a local inverter of SE, and SE follows
+SE_N by two more gates. The kick is smaller (FG about 50 to 65 mV above VBP
+at ff) but not gone.
+
+**The drawn column read only ones.** Extracted, the column read 2 of 5 at
+every corner (column_read runs). The local timing inverters of the latch were
+0.6 um / 0.3 um and drive tens of um of wire in the slice, so SAE_D came
+0.6 ns after SAE and the output latch was enabled only as SAE fell. Fix:
+2 um / 1 um inverters and wider NAND and NOR gates; the column then read 5 of
+5 at all five corners extracted.
+
+**A run from an operating point started in the middle of a cycle.** At fs
+the column deck's operating point left the control block busy, so the first
+clock edge was lost and the first write never happened. Fix: nodesets on tap 0,
+tap 3b, PRE_N, SE_N and WDE as well, and the first edge 10 ns after the start.
+
+**The control bench lost its word lines.** With the word line now driven from
+the IBN reference, the control bench's power-up left VBN and VBWP unsettled
+for the first cycles. VBN was fixed by switching IBN on before the supply
+ramp, as the SoC's reference would be. VBWP followed VDD up through the
+source gates and took over 30 ns to come down on 10 uA. Fix: 2.2 pF of
+decoupling from VBWP to VSS, so VBWP starts low and the diode pulls it up
+within a few ns. The control rows are met at all five corners again (control
+runs).
+
+**Sense offset, three attempts.** Attempt 1 is the first cut (the latch pair
+regenerating before SAE). Attempt 2, wide cascodes with VBC between the bleed
+and the cell current and the PMOS pair joining four gates after the resets:
+8 samples at ss, -40 C spread from -14 to +25 %. Attempt 3, the equaliser
+released two gates after the resets and 16 um / 0.26 um feeds and mirrors:
+30 samples at -40 C give a mean of -0.8 % and a 3 sigma span of -33.0 to
++31.5 % (offset run at ss with mismatch). In the one sample rerun with
+ammeters at the latch inputs (+19.7 %), the mirror currents differed by 5.9 %
+of the cell current at a ratio of 1, and the latch's own decision made up the
+rest. A larger NMOS pair (3 um / 0.8 um) or 0.26 um cascodes did not bring
+that sample below +10 % (two ratios tried). The row stays open.
+
+**Read energy was never met.** The first cut's 11.9 pJ came from a macro run
+that started its reads 300 ns after a ramped power-up, while VBN was still
+about 80 mV below its settled value (0.341 V against 0.419 V at the first
+read, measured on this cut's netlist), so the tails, bleeds and replicas ran
+short of current. From an operating point this cut reads 28.5 pJ at tt
+(macro run at tt, extracted column). The one-column read deck puts about
+1.5 pJ in each column and 4.4 pJ in the control block, its enable drivers and
+the bias. Two experiments on that deck: 40 uA tails save 0.18 pJ a column,
+and ending the cycle one delay cell sooner saves 0.03 pJ. Neither comes near
+the 13.5 pJ that the row needs, so it stays open.
+
+**Bitline excursion, three attempts.** Attempt 1, the new read order with the
+larger feed (12 um / 0.26 um): 126 mV at ss, 226 mV at tt, 340 mV at ff,
+worst just after the word line rises; the amplifier slews FG at 0.35 to
+1.3 V/ns and FG must move about 0.25 V while the cell draws 45 to 100 uA from
+a 30 fF line. Attempt 2, a word line that rises and falls at a fixed 80 uA
+from the IBN reference (about 0.5 ns at every corner): 104, 172 and 240 mV.
+Attempt 3, a smaller feed (8 um / 0.18 um), a 60 uA tail, a 20 uA bleed and
+SE two gates after SE_N: 53 to 60 mV at ss, 105 mV at tt and 158 mV at ff.
+The sizes that the offset then needed (16 um / 0.26 um feeds) raised it again
+to 85, 124 and 169 mV. The floor is the slew of the amplifier into a feed
+gate sized for matching, so the row stays open with these figures.
+
+## First cut
 
 ## Sense stage
 
