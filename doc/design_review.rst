@@ -4,10 +4,12 @@ Design review
 The plan of heath-clamp was reviewed before any design work, by reviewers who
 saw only the requirements and the plan. Each finding below was worked by hand
 from the kit's models and Liberty. A second reading of the plan added the cases
-C1 to C4. The table gives each failing case, its severity, what the first cut
-does about it and the test or run that covers it, with the outcome at the first
-cut. Outcomes name the run that made them; a case whose run has not been made
-says so.
+C1 to C4. The first transistor cut added R13 to R19. The table gives each
+failing case, its severity, what the design does about it and the test or run
+that covers it. R1 to R10, R12 and C1 to C4 give the outcome at the first cut;
+R11 and R13 to R19 give the outcome of the second cut, with the drawn column.
+Outcomes name the run that made them; a case whose run has not been made says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +194,10 @@ says so.
        saturated.
      - offset bench at ss, -40 and 105 C, 30 samples, with the latch input
        difference before SAE printed. Outcome: -0.9 % at -40 C and +0.9 % at
-       105 C without mismatch (offset runs); the sampled figure is in the
-       README results.
+       105 C without mismatch (offset runs); with mismatch at -40 C the mean
+       is -0.8 % and mean and 3 sigma span -33.0 to +31.5 % (offset run at ss
+       with mismatch). The pair no longer regenerates before SAE, but
+       sense_offset stays open, listed.
    * - R18
      - tt: the energy margin is nearly used up.
      - medium
@@ -201,7 +205,10 @@ says so.
        and the word-line ramps, and the tails and bleeds grew. The mirror
        branches are not switched off after the decision: cutting them steps
        the mirror drains and kicks the feed gates in the middle of the read.
-     - macro bench, read_energy at tt. Outcome: in the README results.
+     - macro bench, read_energy at tt. Outcome: missed, 28.5 pJ from an
+       operating point with the extracted column (macro run at tt). The first
+       cut's 11.9 pJ was taken before VBN had settled. read_energy open,
+       listed.
    * - R19
      - CI cannot hold the drawn column, the model and the faults.
      - high

@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-This is the second cut. The read now starts the clamp loops against bitlines that the precharge still holds, releases them, and only then ramps the word line at a fixed current from the IBN reference. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro and standby benches simulate its extracted netlist. The macro writes and reads all 1024 bits at tt with the drawn column, every read of the access bench at ss returns the right data, the drawn column alone reads correctly at all five corners, and the clamp loop keeps at least 53 degrees of phase margin.
+This is the second cut. The read now starts the clamp loops against bitlines that the precharge still holds, releases them, and only then ramps the word line at a fixed current from the IBN reference. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro and standby benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, the drawn column alone reads correctly at all five corners, and the clamp loop keeps at least 53 degrees of phase margin.
 
 Four binding rows are missed, each listed in `signoff/pending` with its figure: the bitline excursion (158 mV at ss, extracted, against 60 mV), the sense offset at ss, -40 C (mean and 3 sigma from -33.0 to +31.5 % against 30 %), the read access at ss with the drawn column (4.12 ns against 3.5 ns) and the read energy (28.5 pJ against 15 pJ). The first cut met the energy row only because its bench read before VBN had settled. `doc/design_notes.md` gives the attempts made on each.
 
@@ -22,7 +22,7 @@ Four binding rows are missed, each listed in `signoff/pending` with its figure: 
 
 ## Results
 
-From the whole `signoff run signoff/heath_clamp.toml` of `.ci/run` on a clean clone of commit 1de91ab (2026-12-25, eight threads, schematic), its `spec/table.md` as written. Its verdict was SIGNOFF OPEN: everything that failed is in `signoff/pending`.
+From the whole run of `.ci/run` on a clean clone of commit 5c14b5e (2026-12-25, eight threads, with an empty HOME and `../shared` beside it), the `spec/table.md` of each configuration as written. Both ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro and standby benches held the extracted column.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,11 +31,11 @@ From the whole `signoff run signoff/heath_clamp.toml` of `.ci/run` on a clean cl
 | Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 |  | % |  |  |  | not measured |
 | Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met on the schematic |
 | Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met on the schematic |
-| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 11.88 | pJ | tt | 11.88 | 11.88 | met on the schematic |
+| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 28.54 | pJ | tt | 28.54 | 28.54 | missed on the schematic |
 | Model access time against the extracted transistors, absolute error | at most 15 |  | % |  |  |  | not measured |
 | Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
 | Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
-| Phase margin of the clamp loop with its bitline load, worse of the cell-current and bleed-only sides | at least 45 | 47.967 | deg | ff | 47.967 | 60.79 | met on the schematic |
+| Phase margin of the clamp loop with its bitline load, worse of the cell-current and bleed-only sides | at least 45 | 53.737 | deg | sf | 53.737 | 82.948 | met on the schematic |
 | Self-checking bench of the March C- controller around the macro model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | Read and write operations of one March C- pass over 16 words | at least 160 |  |  |  |  |  | not measured |
 | Outputs of the March C- controller left unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -44,14 +44,32 @@ From the whole `signoff run signoff/heath_clamp.toml` of `.ci/run` on a clean cl
 | Worst hold slack of the March C- controller, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst setup slack of the March C- controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the March C- controller, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Macro standby leakage, fast, 1.32 V, 105 C | at most 5 | 7.1698 | uA | ff | 7.1698 | 7.1698 | missed on the schematic (stretch) |
+| Macro standby leakage, fast, 1.32 V, 105 C | at most 5 | 21.106 | uA | ff | 21.106 | 21.106 | missed on the schematic (stretch) |
 | Read access at slow, worse of -40 and 105 C, extracted, stretch | at most 2.5 |  | ns |  |  |  | not measured (stretch) |
 | Word lines raised other than the addressed one, or the addressed one missing, over six cycles that include a 2 ns clock high phase with the address moved while the word line is up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.75422 | ns | tt | 0.75422 | 1.1425 | met on the schematic |
+| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.579 | ns | tt | 0.579 | 1.0448 | met on the schematic |
 | Enables raised out of turn: sense in a write, any enable while deselected, the write driver in a read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-Rows marked not measured had a run without a value. In that run the access bench read in 1.21 ns at ff, 1.65 ns at tt, 2.11 ns at fs, 2.14 ns at sf and 2.63 ns at ss and 105 C, but at ss and -40 C its read after a write of the opposite data returned the old data, so read access and the excursion have no value there. The excursion reached 116 mV at sf, 142 mV at ss and 105 C, 158 mV at tt, 170 mV at fs and 233 mV at ff, against 60 mV. In the offset run one of the 60 samples read the cell alone wrong. The model and the March C- controller are not built yet. The datasheet (`doc/datasheet.md`) gives the block figures with the runs that made them.
+The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, and the planted spacing fault is caught.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Reads of the drawn column alone that return the written data, of 5, each after a write of the opposite data or a change of data | at least 5 | 5 |  | tt | 5 | 5 | met |
+| Excursion of either bitline from the clamp level over a read cycle of the column alone, extracted | at most 60 | 161.79 | mV | ff | 91.6 | 161.79 | missed |
+
+Rows marked not measured had runs without a value. The seven access runs were voided by a diagnostic measure whose window was empty at some reads (the hold window, where WLEN fell before PRE_N was back at 50 %); the deck has since been given a minimum window, and a rerun at ff after that change is described under Run time. In those runs every read returned the right data, and they printed the access time and excursion as follows (access runs of that CI run).
+
+| Corner | Access, ns | Excursion, mV |
+|---|---|---|
+| ss, 1.08 V, -40 C | 4.12 | 160.9 |
+| ss, 1.08 V, 105 C | 4.10 | 158.3 |
+| tt, 1.2 V, 27 C | 2.61 | 142.2 |
+| ff, 1.32 V, 105 C | 2.01 | 143.1 |
+| sf, 1.08 V, -40 C | 3.32 | 90.9 |
+| fs, 1.08 V, 105 C | 3.32 | 168.6 |
+
+Of the 60 offset runs, 58 gave a value and two samples at -40 C stopped in their operating point; the 30-sample run at -40 C made outside CI gives a mean of -0.8 % and a 3 sigma span of -33.0 to +31.5 %. The model, the March C- controller and its flow are not built yet.
 
 ## Pins
 
@@ -127,7 +145,19 @@ The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at 
 | operating point, trap 3e-4, KLU | 156 | 1286 | 331 | +1.5 % |
 | operating point, trap, default reltol, KLU | 118 | 683 | 133 | +9.3 % |
 
-The default reltol, which stopped the ramped deck on CLK, now runs through at every corner, but costs 3.7 to 9.3 % of the energy. The access bench also starts from an operating point and leaves out the two writes that only set up words 14 and 15, and the offset search takes six halvings over a bracket of 0.4 to 1.6 cell currents. The core-minute table below is from the whole run of `.ci/run` on a clean clone.
+The default reltol, which stopped the ramped deck on CLK, now runs through at every corner, but costs 3.7 to 9.3 % of the energy. The access bench also starts from an operating point and leaves out the two writes that only set up words 14 and 15, and the offset search takes six halvings over a bracket of 0.4 to 1.6 cell currents. The whole `.ci/run` on a clean clone of commit 5c14b5e took 62 minutes on eight cores, 482 core-minutes of user time, a little over the 60 minutes that the project allows itself (the hard limit is 120).
+
+| Bench | Runs | Core-minutes | How it was taken |
+|---|---|---|---|
+| macro (four part decks a corner) | 20 | about 238 | the user time of the whole run less the other benches, since the part decks shared the cores |
+| offset (30 samples at -40 and 105 C, seven transients each) | 60 | 137 | wall time of each one-thread run, with a core each |
+| access (five corners, ss at -40 and 105 C) | 7 | 88 | wall time of each one-thread run, with a core each |
+| control | 5 | under 37 | wall time, shared with the macro decks |
+| column_read (column.toml) | 5 | 5.5 | wall time of each run |
+| snm, wm (30 samples at five corners each) | 300 | 2.8 | wall time of each run |
+| standby | 1 | under 1.4 | wall time, shared with the macro decks |
+| loop, and the miller_cap_small fault rerun | 10 | 0.3 | wall time of each run |
+| DRC, LVS, extraction, the bitcell_m2_spacing fault, make and tests | | about 1 | seconds in the signoff report |
 
 ## Layout of the repository
 
