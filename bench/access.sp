@@ -121,6 +121,15 @@ while k le nreads
   let e3 = t_hold
   let e4 = t_wl_fall - 0.05n
   let e5 = t_se_fall - 0.1n
+  * At some corners WLEN falls before PRE_N is back at 50 %; the hold and
+  * word-line fall windows then keep 10 ps, so no measure reads an empty
+  * interval.
+  if e4 lt e3 + 10p
+    let e4 = e3 + 10p
+  end
+  if e5 lt e4 + 10p
+    let e5 = e4 + 10p
+  end
   meas tran exc_cycle max dev from=$&t0 to=$&t1
   meas tran exc_se max dev from=$&t0 to=$&e1
   meas tran exc_release max dev from=$&e1 to=$&e2

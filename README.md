@@ -58,7 +58,7 @@ The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, an
 | Reads of the drawn column alone that return the written data, of 5, each after a write of the opposite data or a change of data | at least 5 | 5 |  | tt | 5 | 5 | met |
 | Excursion of either bitline from the clamp level over a read cycle of the column alone, extracted | at most 60 | 161.79 | mV | ff | 91.6 | 161.79 | missed |
 
-Rows marked not measured had runs without a value. The seven access runs were voided by a diagnostic measure whose window was empty at some reads (the hold window, where WLEN fell before PRE_N was back at 50 %); the deck has since been given a minimum window, and a rerun at ff after that change is described under Run time. In those runs every read returned the right data, and they printed the access time and excursion as follows (access runs of that CI run).
+Rows marked not measured had runs without a value. The seven access runs were voided by a diagnostic measure whose window was empty at some reads (the hold window, where WLEN fell before PRE_N was back at 50 %); the deck has since been given a minimum window of 10 ps, and a rerun of the access bench at ff after that change gave values again (2.01 ns, 143.1 mV, no misread; signoff sim at ff, 11.8 minutes alone), but has not been through a whole CI run. In those runs every read returned the right data, and they printed the access time and excursion as follows (access runs of that CI run).
 
 | Corner | Access, ns | Excursion, mV |
 |---|---|---|

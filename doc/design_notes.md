@@ -105,6 +105,16 @@ the bias. Two experiments on that deck: 40 uA tails save 0.18 pJ a column,
 and ending the cycle one delay cell sooner saves 0.03 pJ. Neither comes near
 the 13.5 pJ that the row needs, so it stays open.
 
+**The access runs of the CI run were voided by an empty window.** The access
+deck prints the excursion between the precharge taking the lines back and the
+word line falling, with the word-line edge taken on WLEN. WLEN falls one gate
+after tap 3 while PRE_N drives its larger load, so at some reads WLEN fell
+before PRE_N was back at 50 % and that window was empty; signoff voids a run
+whose measure reads exactly 0. Fix in the deck: each of the last two windows
+keeps at least 10 ps. The same finding means that the precharge and the word
+line fall nearly together rather than one after the other; tap 3b is a single
+gate after tap 3 and is not changed yet.
+
 **Bitline excursion, three attempts.** Attempt 1, the new read order with the
 larger feed (12 um / 0.26 um): 126 mV at ss, 226 mV at tt, 340 mV at ff,
 worst just after the word line rises; the amplifier slews FG at 0.35 to
