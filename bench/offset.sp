@@ -153,8 +153,8 @@ compose mirror_drains values $&md_at_sae $&mdb_at_sae
 let mirror_drain_dev_mv = 1000*vecmax(abs(mirror_drains - vclamp_at_sae))
 print mirror_drain_dev_mv
 
-* R17: the latch inputs are held until SAE, so they must stand together just
-* before it
+* R17: the latch inputs are held until SAE; their difference just before it
+* is printed (with the cell alone, the resets carry unequal currents)
 let t_before_sae = t_sae - 20p
 meas tran in_before_sae find v(in) at=$&t_before_sae
 meas tran inb_before_sae find v(inb) at=$&t_before_sae

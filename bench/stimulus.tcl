@@ -216,9 +216,8 @@ if {$name in {standby access}} {
         set bits [initial_word $name $word]
         for {set bit 0} {$bit < 16} {incr bit} {
             set value [string index $bits [expr {15 - $bit}]]
-            foreach {q qb} [cell_nodes $bit $word] {
-                puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}] v($qb)=[expr {$value ? 0 : 1.0}]"
-            }
+            lassign [cell_nodes $bit $word] q qb
+            puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}] v($qb)=[expr {$value ? 0 : 1.0}]"
         }
     }
 }
@@ -231,9 +230,8 @@ if {$name eq "macro"} {
         set bits [checkerboard $word 1]
         for {set bit 0} {$bit < 16} {incr bit} {
             set value [string index $bits [expr {15 - $bit}]]
-            foreach {q qb} [cell_nodes $bit $word] {
-                puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}]"
-            }
+            set q [lindex [cell_nodes $bit $word] 0]
+            puts $file ".ic v($q)=[expr {$value ? 1.0 : 0}]"
         }
     }
 }

@@ -7,7 +7,8 @@ XDIODE VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * VBP: the gate of a feed that carries one bleed with its drain at the clamp
 * level. The cascode takes its gate from VBC, so at the bleed current it holds
-* the replica's drain at VCLAMP, and the replica's gate is VBP. The switch is
+* the replica's drain within about 10 mV below VCLAMP (VBC is set at 30 uA),
+* and the replica's gate is VBP. The switch is
 * half the feed switch, since it carries one current where that carries two.
 XVBP_SW VBP_S VSS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XVBP_F VBP_D VBP VBP_S VDD sg13_lv_pmos w=16u l=0.26u ng=4
