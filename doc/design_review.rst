@@ -162,8 +162,12 @@ so.
        no static driver.
      - access bench, reads after a write of the opposite data, parked-gate
        error printed. Outcome: every read after a write returns the right data
-       at every corner (one-column read deck; column_read runs on the
-       extracted column).
+       at every corner (access runs with the extracted column). The write no
+       longer moves VBP, but the read does: at each SE fall the 32 feed gates
+       share their charge with VBP, which the replica restores on its 20 uA in
+       about 11 ns, so the parked gates stand 29 to 121 mV off VBP at every
+       read after the first, against 20 mV (access runs at all five corners).
+       Open, listed.
    * - R15
      - ff, 1.32 V, 105 C: the word-line rise outruns a loop whose drive does
        not follow the cell current.
@@ -182,7 +186,10 @@ so.
      - The precharge takes the lines back before the word line falls, and
        the fall is the same fixed-current ramp as the rise.
      - access bench, excursion at the word-line fall. Outcome: 75 to 94 mV at
-       that edge (one-column read deck at ss, tt and ff); open with R15.
+       that edge (one-column read deck at ss, tt and ff); open with R15. The
+       word line at the read row falls through 50 % 0.35 ns after PRE_N at
+       ss, -40 C, so the precharge does hold the lines first; the access
+       deck takes its windows on that line.
    * - R17
      - ss, -40 C: the latch pair regenerates before SAE.
      - high
@@ -205,19 +212,23 @@ so.
        and the word-line ramps, and the tails and bleeds grew. The mirror
        branches are not switched off after the decision: cutting them steps
        the mirror drains and kicks the feed gates in the middle of the read.
-     - macro bench, read_energy at tt. Outcome: missed, 28.5 pJ from an
+     - macro bench, read_energy at tt. Outcome: missed, 28.8 pJ from an
        operating point with the extracted column (macro run at tt). The first
-       cut's 11.9 pJ was taken before VBN had settled. read_energy open,
-       listed.
+       cut's 11.9 pJ was taken before VBN had settled. A one-column deck with
+       a supply for each block puts 0.94 pJ a read in each sense stage, 15 pJ
+       for sixteen, over the 2.1 ns that SE is high at tt; three attempts are
+       in the design notes. read_energy open, listed.
    * - R19
      - CI cannot hold the drawn column, the model and the faults.
      - high
      - The macro and access benches start from an operating point with the
        cells set by .ic instead of a ramped power-up; the macro decks run with
        trapezoidal integration at reltol 2e-4; the access bench drops two
-       writes for .ic; the offset search takes six halvings; the circuit fault
-       runs on the loop bench.
+       writes for .ic; the offset search takes six halvings; the macro,
+       access and offset decks run with trapezoidal integration at reltol
+       2e-4; the circuit fault runs on the loop bench.
      - the clean-clone CI time and the core-minute table in the README.
+       Outcome: CITIME
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.
@@ -236,10 +247,11 @@ so.
      - The access bench reads after a write of the opposite data into another
        word and after a read of the other data, as well as from the disabled
        state, and reports the worst.
-     - access bench, reads 2 to 6. Outcome: the case held. At tt every
-       history reads in 1.53 to 1.69 ns, but at ss, -40 C the read after a
-       write of the opposite data returns the old data, while the macro bench
-       at ss reads all 1024 bits. read_access open, listed.
+     - access bench, reads 2 to 6. Outcome: the case held. In the first cut
+       the read after a write of the opposite data returned the old data at
+       ss, -40 C. In the second cut every read of every history returns the
+       right data at all five corners, with the drawn column (access runs);
+       read_access is open at ss, listed.
    * - C3
      - The offset bench could integrate longer than the macro does.
      - medium

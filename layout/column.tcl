@@ -456,9 +456,9 @@ set sizes {
     RZ {0.5 12}  CC {6.5 6.5}
     MI1P {2 0.13}  MI1N {1 0.13}  MRP1 {2 0.13}  MRN1 {1 0.13}
     MHP1 {1 0.13}  MHN1 {2 0.13}  MEP {1.2 0.13}  MEN {0.6 0.13}
-    MRS1 {0.6 0.13}  MNA {1.5 0.4}  MPA {1 0.26}  MPH {2 0.13}  MO1P {0.6 0.13}
-    MO1N {0.3 0.13}  MDP {0.6 0.13}  MDN {0.3 0.13}  MK1P {0.3 0.13}
-    MK1N {0.3 0.13}  MOP {1.2 0.13}  MON {0.6 0.13}
+    MRS1 {0.6 0.13}  MNA {1.5 0.4}  MPA {1 0.26}  MPH {2 0.13}  MO1P {2 0.13}
+    MO1N {1 0.13}  MDP {2 0.13}  MDN {1 0.13}  MK1P {0.3 0.13}
+    MK1N {0.3 0.13}  MOP {2.4 0.13}  MON {1.2 0.13}
 }
 
 # finger width and length of a device drawn as count fingers

@@ -146,34 +146,34 @@ C {lab_pin.sym} 780 -60 0 0 {name=l101 lab=HDR_N}
 C {lab_pin.sym} 820 -90 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 820 -30 0 0 {name=l103 lab=PS}
 C {lab_pin.sym} 820 -60 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MO1P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sampling inverter: QS follows INB while EN is high} 40 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MO1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sampling inverter: QS follows INB while EN is high; 2 um / 1 um stacks, so QS turns in about 0.1 ns at ss, -40 C with the Q driver on it} 40 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 600 0 0 {name=l105 lab=INB}
 C {lab_pin.sym} 20 570 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 20 630 0 0 {name=l107 lab=OA}
 C {lab_pin.sym} 20 600 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MO2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MO2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l109 lab=HDR_N}
 C {lab_pin.sym} 220 570 0 0 {name=l110 lab=OA}
 C {lab_pin.sym} 220 630 0 0 {name=l111 lab=QS}
 C {lab_pin.sym} 220 600 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MO2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 720 0 0 {name=MO2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 720 0 0 {name=l113 lab=EN}
 C {lab_pin.sym} 220 690 0 0 {name=l114 lab=QS}
 C {lab_pin.sym} 220 750 0 0 {name=l115 lab=OB}
 C {lab_pin.sym} 220 720 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MO1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MO1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 720 0 0 {name=l117 lab=INB}
 C {lab_pin.sym} 20 690 0 0 {name=l118 lab=OB}
 C {lab_pin.sym} 20 750 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 20 720 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MDP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {dummy: loads IN as the sampling inverter loads INB} 1040 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy: loads IN as the sampling inverter loads INB, same sizes} 1040 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 600 0 0 {name=l121 lab=IN}
 C {lab_pin.sym} 1020 570 0 0 {name=l122 lab=VDD}
 C {lab_pin.sym} 1020 630 0 0 {name=l123 lab=DM}
 C {lab_pin.sym} 1020 600 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 720 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 720 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 720 0 0 {name=l125 lab=IN}
 C {lab_pin.sym} 1020 690 0 0 {name=l126 lab=DM}
 C {lab_pin.sym} 1020 750 0 0 {name=l127 lab=VSS}
@@ -199,13 +199,13 @@ C {lab_pin.sym} 380 720 0 0 {name=l141 lab=Q}
 C {lab_pin.sym} 420 690 0 0 {name=l142 lab=KB}
 C {lab_pin.sym} 420 750 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 420 720 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MOP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {Q driver: a kit gate and 10 fF of wire} 840 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MOP l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Q driver: a kit gate, 10 fF of wire and the Q route; 2.4 um / 1.2 um gives about 0.13 ns at ss, -40 C} 840 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 780 600 0 0 {name=l145 lab=QS}
 C {lab_pin.sym} 820 570 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} 820 630 0 0 {name=l147 lab=Q}
 C {lab_pin.sym} 820 600 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=MON l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 720 0 0 {name=l149 lab=QS}
 C {lab_pin.sym} 820 690 0 0 {name=l150 lab=Q}
 C {lab_pin.sym} 820 750 0 0 {name=l151 lab=VSS}

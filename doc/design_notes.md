@@ -110,10 +110,66 @@ deck prints the excursion between the precharge taking the lines back and the
 word line falling, with the word-line edge taken on WLEN. WLEN falls one gate
 after tap 3 while PRE_N drives its larger load, so at some reads WLEN fell
 before PRE_N was back at 50 % and that window was empty; signoff voids a run
-whose measure reads exactly 0. Fix in the deck: each of the last two windows
-keeps at least 10 ps. The same finding means that the precharge and the word
-line fall nearly together rather than one after the other; tap 3b is a single
-gate after tap 3 and is not changed yet.
+whose measure reads exactly 0. A first fix gave each window at least 10 ps;
+with trap integration that window held no time point at tt and the run was
+void again. Fix: the windows are now taken on the read row's word line
+itself. Its 80 uA ramp puts its 50 % point 0.35 ns after PRE_N's at ss,
+-40 C (rerun of the access deck of the CI run of 5c14b5e, one read), so the
+precharge does hold the lines before the word line falls, and every window
+has values at all five corners (access runs of this change).
+
+**Parked gates stand off VBP after a read.** The access deck compared each
+parked feed gate with the same gate just before the release, where the loop
+runs against the precharge, and printed 107 to 145 mV at every corner (CI run
+of 5c14b5e). That is not the bleed point. Compared with VBP before the first
+read, the gates stand 6 to 12 mV off at the first read and 29 to 121 mV off
+at every later one (access runs of this change, worst at fs), against the
+20 mV the architecture asks. The cause is the read itself, not the write:
+when SE falls, 32 feed gates of about 140 fF each (feed, mirror and the
+Miller capacitor behind its nulling resistor) are parked at their operating
+points onto VBP, which moves to their average, and the replica restores it on
+its 20 uA in about 11 ns, longer than the 10 ns cycle. A larger replica
+current costs static energy in every cycle, and a decoupling capacitor would
+need five times the gates' 4.5 pF. Not fixed; listed in the open list.
+
+**Read access with the drawn column, four attempts.** The clean-clone run of
+5c14b5e read 4.12 ns at ss, -40 C against 3.5 ns, with SAE at 2.78 ns and Q
+1.3 ns later. A rerun of that run's deck at one read, with the latch nodes
+saved, put 0.45 ns in charging both latch inputs from VSS to the NMOS
+threshold on the mirror currents, 0.4 ns in regeneration near 0.5 V, where
+both pairs have little drive at 1.08 V and -40 C, and 0.3 ns in the output
+latch, whose sampling stacks were 0.6 / 0.3 um and its Q driver 1.2 / 0.6 um.
+Attempt 1, sampling stacks 2 / 1 um (the dummy on IN to match) and a 2.4 /
+1.2 um Q driver: 3.89 ns at -40 C and 105 C (access runs of this change),
+adopted. Attempt 2, SAE two stages sooner: 3.75 ns, but SAE then comes before
+the loops settle after the word-line ramp, so the difference to decide on is
+smaller, and three offset samples at ss, -40 C spread to -14.1 and +10.3 %
+against -6.6 and +2.8 % (offset runs); not adopted. Attempt 3, the IN and
+INB trunks apart, which took their coupling from 10.9 fF to 1.6 fF: 3.87 ns
+with the inputs' wiring then 19 and 30 fF, unequal; not adopted. Attempt 4,
+resets to a diode level near the NMOS threshold in place of VSS, so that the
+inputs start near the trip point: the NMOS resets, their sources at 0.42 V,
+lost their gate drive to the body effect, the pair regenerated before SAE,
+and the schematic column read 2 of 5 at ss; not adopted. The row stays open
+at 3.89 ns. What is left is a latch that starts at its trip point with resets
+that keep full drive there (transmission gates, or a PMOS-input pair reset
+to VDD), which moves the offset budget.
+
+**Read energy, three attempts and the share of each block.** A one-column
+read deck at tt with a supply for each block (control, bias, decoder, sense
+stage, latch, precharge, write driver, cells) reads, per 10 ns read cycle:
+4.1 pJ in the control block and its enable drivers with the estimated loads
+of 15 more columns, 0.68 pJ in the bias (57 uA static), 0.32 pJ in the
+decoder, 0.40 pJ from VCLAMP (0.29 pJ of it the 30 uA VBC diode), and per
+column 0.94 pJ in the sense stage and 0.13 pJ in the latch. The sixteen sense
+stages alone take 15 pJ: about 370 uA a column (two 60 uA tails, two 20 uA
+bleeds, their mirrored copies and the cell current, fed and mirrored) over
+the 2.1 ns that SE is high at tt. Attempt 3, SAE two stages sooner, which
+shortens SE as well: 0.88 pJ a column, 1 pJ less over the macro, not adopted
+for the offset it costs (see read access). Halving the tails or the SE time
+would meet the row only by giving up the loop's crossover, which the
+excursion already lacks, or the settling before SAE, which the offset needs.
+The row stays open at 28.8 pJ (macro run at tt with this change, extracted column).
 
 **Bitline excursion, three attempts.** Attempt 1, the new read order with the
 larger feed (12 um / 0.26 um): 126 mV at ss, 226 mV at tt, 340 mV at ff,
