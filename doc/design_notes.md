@@ -128,9 +128,14 @@ at every later one (access runs of this change, worst at fs), against the
 when SE falls, 32 feed gates of about 140 fF each (feed, mirror and the
 Miller capacitor behind its nulling resistor) are parked at their operating
 points onto VBP, which moves to their average, and the replica restores it on
-its 20 uA in about 11 ns, longer than the 10 ns cycle. A larger replica
-current costs static energy in every cycle, and a decoupling capacitor would
-need five times the gates' 4.5 pF. Not fixed; listed in the open list.
+its 20 uA in about 11 ns, longer than the 10 ns cycle. A decoupling
+capacitor would need five times the gates' 4.5 pF. Attempt 1, the replica
+four times wider at four times the bleed (80 uA): at fs the gates stood 8 to
+26 mV off after the idle cycle and the writes but still 62 mV off at a read
+that follows a read (access run at fs), for 0.7 pJ more a cycle; not
+adopted. Attempt 2, amplifier loads of 2 um in place of 4 um, to move each
+amplifier's balanced output toward the bleed point: the loop lost its unity
+crossing at ss and fs (loop runs); not adopted. Open, listed.
 
 **Read access with the drawn column, four attempts.** The clean-clone run of
 5c14b5e read 4.12 ns at ss, -40 C against 3.5 ns, with SAE at 2.78 ns and Q
