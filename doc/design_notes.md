@@ -135,7 +135,14 @@ four times wider at four times the bleed (80 uA): at fs the gates stood 8 to
 that follows a read (access run at fs), for 0.7 pJ more a cycle; not
 adopted. Attempt 2, amplifier loads of 2 um in place of 4 um, to move each
 amplifier's balanced output toward the bleed point: the loop lost its unity
-crossing at ss and fs (loop runs); not adopted. Open, listed.
+crossing at ss and fs (loop runs); not adopted. Attempt 3: SE_N rose before
+SE fell, so for three gates the NMOS park switches tied the gates to VBP
+while the tails still ran and 32 amplifiers drove VBP. The end of a read now
+lowers SE first and raises SE_N only once SE is low (the start keeps SE_N
+first). The worst gate fell from 121 to 107 mV at fs and from 76 to 61 mV at
+ss, -40 C, and the excursion from 168 to 156 mV at fs (access runs at ss and
+fs); adopted. What is left is the charge of the gates themselves, parked at
+their end-of-read level onto VBP. Open, listed.
 
 **Read access with the drawn column, four attempts.** The clean-clone run of
 5c14b5e read 4.12 ns at ss, -40 C against 3.5 ns, with SAE at 2.78 ns and Q
@@ -156,9 +163,10 @@ resets to a diode level near the NMOS threshold in place of VSS, so that the
 inputs start near the trip point: the NMOS resets, their sources at 0.42 V,
 lost their gate drive to the body effect, the pair regenerated before SAE,
 and the schematic column read 2 of 5 at ss; not adopted. The row stays open
-at 3.89 ns. What is left is a latch that starts at its trip point with resets
-that keep full drive there (transmission gates, or a PMOS-input pair reset
-to VDD), which moves the offset budget.
+at 3.89 ns. A reset to any mid level loses its drive at 1.08 V and -40 C,
+NMOS or PMOS, so what is left is less capacitance on the latch inputs (their
+wiring is 25 to 28 fF of about 45 fF, over a 49 um trunk from the cascodes to
+the output latch) or a comparator that does not start from VSS.
 
 **Read energy, three attempts and the share of each block.** A one-column
 read deck at tt with a supply for each block (control, bias, decoder, sense
