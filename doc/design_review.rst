@@ -166,8 +166,8 @@ so.
        longer moves VBP, but the read does: at each SE fall the 32 feed gates
        share their charge with VBP, which the replica restores on its 20 uA in
        about 11 ns, so the parked gates stand 29 to 121 mV off VBP at every
-       read after the first, against 20 mV (access runs at all five corners).
-       Open, listed.
+       read after the first, against 20 mV (access runs of the clean-clone CI
+       run of 29281a0). Three attempts are in the design notes. Open, listed.
    * - R15
      - ff, 1.32 V, 105 C: the word-line rise outruns a loop whose drive does
        not follow the cell current.
@@ -178,8 +178,9 @@ so.
      - access bench at ff and fs. Outcome: not met. Three attempts are in the
        design notes; the best reached 53 to 60 mV at ss, 105 mV at tt and
        158 mV at ff, and the feed sizes that the offset needs brought it back
-       to 85, 124 and 169 mV (one-column read deck). bitline_excursion open,
-       listed with its figures.
+       to 85, 124 and 169 mV (one-column read deck). With the drawn column,
+       89.6 mV at sf to 167.7 mV at fs (access runs of the clean-clone CI run
+       of 29281a0). bitline_excursion open, listed with its figures.
    * - R16
      - ss, -40 C: the word-line fall overshoots the bitline by about 90 mV.
      - medium
@@ -201,10 +202,11 @@ so.
        saturated.
      - offset bench at ss, -40 and 105 C, 30 samples, with the latch input
        difference before SAE printed. Outcome: -0.9 % at -40 C and +0.9 % at
-       105 C without mismatch (offset runs); with mismatch at -40 C the mean
-       is -0.8 % and mean and 3 sigma span -33.0 to +31.5 % (offset run at ss
-       with mismatch). The pair no longer regenerates before SAE, but
-       sense_offset stays open, listed.
+       105 C without mismatch (offset runs, before the output latch was
+       enlarged); with mismatch at -40 C the mean is -5.6 % and mean and
+       3 sigma span -36.1 to +24.8 % (offset runs of the clean-clone CI run of
+       29281a0). The pair no longer regenerates before SAE, but sense_offset
+       stays open, listed.
    * - R18
      - tt: the energy margin is nearly used up.
      - medium
@@ -213,7 +215,8 @@ so.
        branches are not switched off after the decision: cutting them steps
        the mirror drains and kicks the feed gates in the middle of the read.
      - macro bench, read_energy at tt. Outcome: missed, 28.8 pJ from an
-       operating point with the extracted column (macro run at tt). The first
+       operating point with the extracted column (macro run of the clean-clone
+       CI run of 29281a0). The first
        cut's 11.9 pJ was taken before VBN had settled. A one-column deck with
        a supply for each block puts 0.94 pJ a read in each sense stage, 15 pJ
        for sixteen, over the 2.1 ns that SE is high at tt; three attempts are
@@ -228,7 +231,9 @@ so.
        access and offset decks run with trapezoidal integration at reltol
        2e-4; the circuit fault runs on the loop bench.
      - the clean-clone CI time and the core-minute table in the README.
-       Outcome: CITIME
+       Outcome: the clean-clone CI run of 29281a0 took 57.8 minutes on eight
+       cores, 444 core-minutes, with the drawn column in the access, macro and
+       standby benches and both faults.
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.

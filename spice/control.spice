@@ -70,17 +70,12 @@ xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 * drained its bitline 0.38 V into that source at ss. SE follows two gates
 * later still, so the park switches can take back the kick that the rising
 * feed sources put on the parked gates. Two inv_8 share SE.
-* At the end the order turns round: SE falls with the read and SE_N rises only
-* once SE is low. With SE_N first, the NMOS park switches closed while the
-* tails still ran, and 32 amplifiers drove their outputs into VBP.
 xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_2
-xcycread CYC_READ SE_N_DRIVE VDD VSS sg13g2_inv_2
-xsefb SE_LOW SE VDD VSS sg13g2_inv_1
-xsenbuf SE_N_BUF SE_N_DRIVE SE_LOW VDD VSS sg13g2_nand2_2
+xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_4
 xsena SE_N SE_N_BUF VDD VSS sg13g2_inv_16
 xsenb SE_N SE_N_BUF VDD VSS sg13g2_inv_16
 xsedelaya SE_DELAY_A SE_N VDD VSS sg13g2_inv_2
-xsedelayb SE_DELAY_B SE_DELAY_A CYC_READ VDD VSS sg13g2_nand2_2
+xsedelayb SE_DELAY_B SE_DELAY_A VDD VSS sg13g2_inv_4
 xsea SE SE_DELAY_B VDD VSS sg13g2_inv_8
 xseb SE SE_DELAY_B VDD VSS sg13g2_inv_8
 

@@ -116,14 +116,14 @@ void again. Fix: the windows are now taken on the read row's word line
 itself. Its 80 uA ramp puts its 50 % point 0.35 ns after PRE_N's at ss,
 -40 C (rerun of the access deck of the CI run of 5c14b5e, one read), so the
 precharge does hold the lines before the word line falls, and every window
-has values at all five corners (access runs of this change).
+has values at all five corners (access runs of the clean-clone CI run of 29281a0).
 
 **Parked gates stand off VBP after a read.** The access deck compared each
 parked feed gate with the same gate just before the release, where the loop
 runs against the precharge, and printed 107 to 145 mV at every corner (CI run
 of 5c14b5e). That is not the bleed point. Compared with VBP before the first
 read, the gates stand 6 to 12 mV off at the first read and 29 to 121 mV off
-at every later one (access runs of this change, worst at fs), against the
+at every later one (access runs of the clean-clone CI run of 29281a0, worst at fs), against the
 20 mV the architecture asks. The cause is the read itself, not the write:
 when SE falls, 32 feed gates of about 140 fF each (feed, mirror and the
 Miller capacitor behind its nulling resistor) are parked at their operating
@@ -137,12 +137,16 @@ adopted. Attempt 2, amplifier loads of 2 um in place of 4 um, to move each
 amplifier's balanced output toward the bleed point: the loop lost its unity
 crossing at ss and fs (loop runs); not adopted. Attempt 3: SE_N rose before
 SE fell, so for three gates the NMOS park switches tied the gates to VBP
-while the tails still ran and 32 amplifiers drove VBP. The end of a read now
-lowers SE first and raises SE_N only once SE is low (the start keeps SE_N
-first). The worst gate fell from 121 to 107 mV at fs and from 76 to 61 mV at
-ss, -40 C, and the excursion from 168 to 156 mV at fs (access runs at ss and
-fs); adopted. What is left is the charge of the gates themselves, parked at
-their end-of-read level onto VBP. Open, listed.
+while the tails still ran and 32 amplifiers drove VBP. A control block that
+lowers SE first and raises SE_N only once SE is low (nand2 gates in the SE_N
+and SE paths) cut the worst gate from 121 to 107 mV at fs and from 76 to
+61 mV at ss, -40 C. But the nand2 gates slowed the start of the read: in the
+clean-clone CI run of c233012 SE reached 50 % at 1.24 ns at ss, -40 C, after
+the precharge release at 1.14 ns, and likewise at tt and ff, so the loops
+started on released lines; the read energy fell to 27.2 pJ as SE rose
+later, and the SE fall at ff moved the line 95 mV. Reverted;
+a gate path as fast as the old one at the start is still to be drawn up.
+Open, listed.
 
 **Read access with the drawn column, four attempts.** The clean-clone run of
 5c14b5e read 4.12 ns at ss, -40 C against 3.5 ns, with SAE at 2.78 ns and Q
@@ -152,7 +156,7 @@ threshold on the mirror currents, 0.4 ns in regeneration near 0.5 V, where
 both pairs have little drive at 1.08 V and -40 C, and 0.3 ns in the output
 latch, whose sampling stacks were 0.6 / 0.3 um and its Q driver 1.2 / 0.6 um.
 Attempt 1, sampling stacks 2 / 1 um (the dummy on IN to match) and a 2.4 /
-1.2 um Q driver: 3.89 ns at -40 C and 105 C (access runs of this change),
+1.2 um Q driver: 3.89 ns at -40 C and 105 C (access runs of the clean-clone CI run of 29281a0),
 adopted. Attempt 2, SAE two stages sooner: 3.75 ns, but SAE then comes before
 the loops settle after the word-line ramp, so the difference to decide on is
 smaller, and three offset samples at ss, -40 C spread to -14.1 and +10.3 %
@@ -168,6 +172,16 @@ NMOS or PMOS, so what is left is less capacitance on the latch inputs (their
 wiring is 25 to 28 fF of about 45 fF, over a 49 um trunk from the cascodes to
 the output latch) or a comparator that does not start from VSS.
 
+**Sense offset moved with the output latch.** With the sampling stage and
+its dummy enlarged (read access, attempt 1), the offset at ss, -40 C over 30
+samples has a mean of -5.6 % and a span of -36.1 to +24.8 %, against -0.8 %
+and -33.0 to +31.5 % before (offset runs of the clean-clone CI runs of
+29281a0 and 5c14b5e); at 105 C -29.4 to +13.4 %. Every sample now ties; the
+two that stopped in their operating point before do not. The dummy on IN is a
+plain inverter while the sampling stage on INB is clocked, so with larger
+devices their loads on the two inputs may differ while the inputs rise; a
+clocked dummy that copies the sampling stage is the next step, not yet run.
+
 **Read energy, three attempts and the share of each block.** A one-column
 read deck at tt with a supply for each block (control, bias, decoder, sense
 stage, latch, precharge, write driver, cells) reads, per 10 ns read cycle:
@@ -182,7 +196,7 @@ shortens SE as well: 0.88 pJ a column, 1 pJ less over the macro, not adopted
 for the offset it costs (see read access). Halving the tails or the SE time
 would meet the row only by giving up the loop's crossover, which the
 excursion already lacks, or the settling before SAE, which the offset needs.
-The row stays open at 28.8 pJ (macro run at tt with this change, extracted column).
+The row stays open at 28.8 pJ (macro run of the clean-clone CI run of 29281a0, extracted column).
 
 **Bitline excursion, three attempts.** Attempt 1, the new read order with the
 larger feed (12 um / 0.26 um): 126 mV at ss, 226 mV at tt, 340 mV at ff,
