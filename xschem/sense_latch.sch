@@ -103,7 +103,7 @@ C {lab_pin.sym} 1220 -530 0 0 {name=l70 lab=EN}
 C {lab_pin.sym} 1220 -470 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1220 -500 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MRS1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset: full gate drive at every corner, 0.5 kohm} 40 60 0 0 0.15 0.15 {}
+T {reset: full gate drive at every corner; about 1.3 kohm at ss, -40 C, so the mirror currents leave the inputs about 0.1 V above VSS before SAE (offset runs)} 40 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 100 0 0 {name=l73 lab=RST}
 C {lab_pin.sym} 20 70 0 0 {name=l74 lab=IN}
 C {lab_pin.sym} 20 130 0 0 {name=l75 lab=VSS}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 820 -90 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 820 -30 0 0 {name=l103 lab=PS}
 C {lab_pin.sym} 820 -60 0 0 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MO1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sampling inverter: QS follows INB while EN is high; 2 um / 1 um stacks, so QS turns in about 0.1 ns at ss, -40 C with the Q driver on it} 40 560 0 0 0.15 0.15 {}
+T {sampling inverter: QS follows INB while EN is high; with 2 um / 1 um stacks QS crosses 0.04 to 0.24 ns after EN at ss, -40 C, as INB finishes rising} 40 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 600 0 0 {name=l105 lab=INB}
 C {lab_pin.sym} 20 570 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 20 630 0 0 {name=l107 lab=OA}

@@ -9,7 +9,7 @@ T {BLB clamp-mirror} 1400 -520 0 0 0.4 0.4 {}
 T {shared switches} 2800 -520 0 0 0.4 0.4 {}
 T {BLS and BLBS are the amplifier inputs. The column ties them to BL and BLB, and the loop bench breaks the loop there.} 0 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MF l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feed: 4.2 um2 and 0.26 um against Vth and dl mismatch, 1.3 % of its current at 1 sigma, 3.4 % of the ss cell current for the pair with the mirror; overdrive under 0.17 V at the ss cell current, so it stays saturated with 0.23 V across it} 40 -440 0 0 0.15 0.15 {}
+T {feed: 4.2 um2 and 0.26 um against Vth and dl mismatch, 1.3 % of its current at 1 sigma, 3.4 % of the ss cell current for the pair with the mirror; overdrive under 0.17 V at the ss cell current, planned with 0.23 V across it; at ss, -40 C it has 0.20 V, the mirror 0.13 V (offset run, one sample)} 40 -440 0 0 0.15 0.15 {}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=FG}
 C {lab_pin.sym} 20 -430 0 0 {name=l2 lab=FS}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=BL}
@@ -21,7 +21,7 @@ C {lab_pin.sym} 220 -430 0 0 {name=l6 lab=FS}
 C {lab_pin.sym} 220 -370 0 0 {name=l7 lab=MD}
 C {lab_pin.sym} 220 -400 0 0 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MC l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode: wide, so MD stays within 25 mV of the clamp level from the bleed to the cell current} 440 -440 0 0 0.15 0.15 {}
+T {cascode: wide, meant to hold MD within 25 mV of the clamp level from the bleed to the cell current; at ss, -40 C the mirror drains stand up to 34 to 51 mV off it at SAE over 30 samples (offset runs)} 440 -440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 -400 0 0 {name=l9 lab=VBC}
 C {lab_pin.sym} 420 -430 0 0 {name=l10 lab=MD}
 C {lab_pin.sym} 420 -370 0 0 {name=l11 lab=IN}
@@ -205,7 +205,7 @@ C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CCB w=6.5u l=6.5u model=cap_cmim spi
 C {lab_pin.sym} 2200 -30 0 0 {name=l1007 lab=CTB}
 C {lab_pin.sym} 2200 30 0 0 {name=l1008 lab=CNB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MSW l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {feed source switch: 20 mV at the cell current of feed and mirror} 2840 -440 0 0 0.15 0.15 {}
+T {feed source switch: sized for 20 mV at the cell current of feed and mirror; at ss, -40 C it drops 71 mV with cell and bleed in both (offset run, one sample)} 2840 -440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2780 -400 0 0 {name=l137 lab=SE_N}
 C {lab_pin.sym} 2820 -430 0 0 {name=l138 lab=VDD}
 C {lab_pin.sym} 2820 -370 0 0 {name=l139 lab=FS}

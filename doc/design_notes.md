@@ -182,6 +182,18 @@ plain inverter while the sampling stage on INB is clocked, so with larger
 devices their loads on the two inputs may differ while the inputs rise; a
 clocked dummy that copies the sampling stage is the next step, not yet run.
 
+**Feed source switch and mirror drain at ss, -40 C, found, not fixed.** The
+offset deck's waveforms at ss, -40 C (one mismatch sample, cell alone, just
+before SAE) show the feed source switch dropping 71 mV, against the 20 mV it
+was sized for, with cell and bleed current in both feed and mirror; the feed
+then has 0.20 V across it and the mirror, whose drain the cascode holds 51 mV
+above the clamp level, only 0.13 V. Over the 30 samples the mirror drains
+stand 34 to 51 mV off the clamp level at SAE (offset runs of the clean-clone
+CI run of 29281a0), against the 25 mV the cascode was sized for. Feed and
+mirror so see different drain voltages, which adds to the offset. The
+schematic comments now give these figures; a wider source switch and VBC set
+for the cell current are the next steps, not yet run.
+
 **Read energy, three attempts and the share of each block.** A one-column
 read deck at tt with a supply for each block (control, bias, decoder, sense
 stage, latch, precharge, write driver, cells) reads, per 10 ns read cycle:
