@@ -108,6 +108,7 @@ while k le nreads
   let wrong = abs(q_end/vhalf/2 - expect) gt 0.5
   let t_q = 0
   meas tran t_q when v(q15)=$&vhalf cross=1 td=$&t0
+  let t_read = 0
   if k ge 2
     let t_read = 1e9*(t_q - t0)
     if wrong or t_q lt t0 or t_q gt t1
@@ -165,7 +166,7 @@ while k le nreads
   let m_blb = 1000*abs(fgb_settled - fgb_park)
   let loop_move_mv = (m_bl + m_blb + abs(m_bl - m_blb))/2
 
-  echo "read $&k: q_end $&q_end expected $&expect, excursion $&exc_cycle mV; at SE $&exc_se, release $&exc_release, word-line rise $&exc_wl_rise, hold $&exc_hold, word-line fall $&exc_wl_fall, SE fall $&exc_se_fall; parked gates off VBP by $&park_error_mv mV, moved $&loop_move_mv mV by the loops before the release"
+  echo "read $&k: q_end $&q_end expected $&expect, access $&t_read ns, excursion $&exc_cycle mV; at SE $&exc_se, release $&exc_release, word-line rise $&exc_wl_rise, hold $&exc_hold, word-line fall $&exc_wl_fall, SE fall $&exc_se_fall; parked gates off VBP by $&park_error_mv mV, moved $&loop_move_mv mV by the loops before the release"
   let k = k + 1
 end
 print misreads t_access_ns bl_excursion_mv

@@ -29,8 +29,9 @@ IIBN VDD IBN 10u
 
 * This line comes after the corner's header, so it replaces the gear and
 * reltol=1e-4 of the configuration, which only the ramped power-up needed.
-* Trap at 2e-4 reads within 1 % of that energy in about half the CPU time.
-.option klu method=trap reltol=2e-4 noinit
+* Trap at 3e-4 read within 1.5 % of that energy in 56 % of the CPU time on a
+* cut deck of one word, and leaves CI room for the model and flow benches.
+.option klu method=trap reltol=3e-4 noinit
 
 XMACRO CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15

@@ -13,6 +13,7 @@ set first_edge(macro) 10e-9
 set first_edge(access) 10e-9
 set first_edge(standby) 10e-9
 set first_edge(column) 10e-9
+set first_edge(model) 3e-9
 set settle 1e-9
 set strobe 9e-9
 
@@ -55,6 +56,15 @@ proc schedule_access {} {
         [list w 12 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
+# The model's transistor read: the access bench's slowest history (a read of
+# word 14, then a write of ones into word 13), then the read of word 15 that
+# is timed.
+proc schedule_model {} {
+    set one [string repeat 1 16]
+    set zero [string repeat 0 16]
+    return [list [list r 14 $one] [list w 13 $one] [list r 15 $zero]]
+}
+
 # One drawn column on its own: every read either follows a write of the
 # opposite data into another word or changes the data read, and the cells of
 # words 13 to 15 start from .ic in the deck with the supplies already up.
@@ -86,8 +96,8 @@ proc cell_nodes {bit word} {
 
 # cell contents at the start of a run that begins from .ic
 proc initial_word {name word} {
-    if {$name eq "access" && $word == 15} { return [string repeat 0 16] }
-    if {$name eq "access" && $word == 14} { return [string repeat 1 16] }
+    if {$name in {access model} && $word == 15} { return [string repeat 0 16] }
+    if {$name in {access model} && $word == 14} { return [string repeat 1 16] }
     return [checkerboard $word 0]
 }
 
@@ -115,7 +125,7 @@ proc pwl {points} {
 }
 
 if {$argc != 2 && $argc != 4} {
-    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|standby|column OUT ?FIRST_WORD WORDS?"
+    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|model|standby|column OUT ?FIRST_WORD WORDS?"
     exit 2
 }
 lassign $argv name out first count
@@ -211,7 +221,7 @@ foreach pin $pins {
     puts $file "V$pin ${pin}_SRC 0 [pwl [edges $track($pin)]]"
     puts $file "R$pin ${pin}_SRC $pin 1k"
 }
-if {$name in {standby access}} {
+if {$name in {standby access model}} {
     for {set word 0} {$word < 16} {incr word} {
         set bits [initial_word $name $word]
         for {set bit 0} {$bit < 16} {incr bit} {
