@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 STIMULI  := $(addprefix build/bench/,$(addsuffix .spice,macro access standby column))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist stimulus layout rules test check clean
+.PHONY: all netlist stimulus layout rules test check curves clean
 
 all: netlist stimulus layout
 
@@ -55,6 +55,26 @@ check: test rules
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Datasheet curves, outside check: the runs of bench/curves/curves.toml through
+# signoff sim, at most two at a time, then the plots into doc/ (gnuplot,
+# KLayout). The corner's own access point runs once, in the supply sweep.
+CURVES  := build/curves
+CORNERS := tt ss ff sf fs
+
+curves: all
+	rm -rf $(CURVES)
+	signoff sim -j 1 bench/curves/curves.toml read_wave --corner ss --out $(CURVES)/read_wave
+	signoff sim -j 2 bench/curves/curves.toml access --corner ss --at vdd=1.08,1.2,1.32 --out $(CURVES)/access_supply
+	signoff sim -j 2 bench/curves/curves.toml access --corner ss --at temp=27,105 --out $(CURVES)/access_temperature
+	signoff sim -j 2 --samples 0 bench/curves/curves.toml butterfly write_sweep --out $(CURVES)/cell
+	klayout -zz -r doc/curves/layout_png.py -rd gds=build/layout/column.gds -rd out=$(CURVES)/column
+	tclsh doc/curves/read_waveform.tcl doc/read_waveform.png $(CURVES)/read_wave/spec/read_wave/ss
+	tclsh doc/curves/access_supply_temperature.tcl doc/access_supply_temperature.png \
+	    $(CURVES)/access_supply/spec $(CURVES)/access_temperature/spec
+	tclsh doc/curves/read_butterfly.tcl doc/read_butterfly.png $(addprefix $(CURVES)/cell/spec/butterfly/,$(CORNERS))
+	tclsh doc/curves/write_margin.tcl doc/write_margin.png $(addprefix $(CURVES)/cell/spec/write_sweep/,$(CORNERS))
+	tclsh doc/curves/column_layout.tcl doc/column_layout.png $(CURVES)/column
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,7 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER PDK_ROOT} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
 }
 set root [pwd]
@@ -19,6 +19,12 @@ set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set parts 4
+
+# Only the read energy at tt needs the deck's tight reltol. The other corners
+# count bits, so they run at 5e-4, which took 14 % less CPU on a part deck at
+# tt and read its energy 1.9 % high. ngspice's default of 1e-3 stopped with
+# 'timestep too small' on CLK at ss, sf and fs.
+set reltol [expr {$::env(SIGNOFF_CORNER) eq "tt" ? "3e-4" : "5e-4"}]
 
 set file [open [file join $root bench macro.sp]]
 set template [split [read $file] \n]
@@ -43,9 +49,11 @@ for {set part 0} {$part < $parts} {incr part} {
     foreach line [lrange $template 1 end] {
         if {[regexp {^\.param vdd=} $line] || [regexp {^\.include \.\./build/xschem/} $line]} continue
         if {$drawn_column && [regexp {^\.include \.\./spice/column\.spice} $line]} continue
-        set line [string map [list ../spice/ $root/spice/ ../build/bench/macro.spice [file join $place stimulus.spice]] $line]
+        set line [string map [list ../spice/ $root/spice/ ../build/bench/macro.spice [file join $place stimulus.spice] \
+            reltol=3e-4 reltol=$reltol] $line]
         lappend deck $line
     }
+    if {[lsearch -regexp $deck "reltol=$reltol "] < 0} { fail "bench/macro.sp sets no reltol=3e-4 to replace" }
     set file [open [file join $place macro.sp] w]
     puts $file [join $deck \n]
     close $file

@@ -1,7 +1,7 @@
 # Column pin loads and waveform replay for the model bench's block runs.
 
 # pins that the control block and the decoder drive into every column
-set model_pins {SE SE_N PRE_N PRE SAE WDE WL13 WL14 WL15 DL}
+set model_pins {SE SE_N PRE_N PRE SAE WDE WL12 WL14 WL15 DL}
 
 proc si_value {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
@@ -102,7 +102,7 @@ proc load_lines {loads} {
 # one time column and vector names). A point is kept where a straight line
 # from the last kept point would miss it by more than 1 mV.
 proc replay_sources {path vdd} {
-    set nets {clk CLK_FRONT se SE se_n SE_N pre_n PRE_N pre PRE sae SAE wde WDE wl13 WL13 wl14 WL14 wl15 WL15 dl15 DL}
+    set nets {clk CLK_FRONT se SE se_n SE_N pre_n PRE_N pre PRE sae SAE wde WDE wl12 WL12 wl14 WL14 wl15 WL15 dl15 DL}
     if {![file readable $path]} { error "no waveforms in $path" }
     set file [open $path]
     set rows [split [string trim [read $file]] \n]

@@ -39,15 +39,15 @@ VWL8 WL8 0 0
 VWL9 WL9 0 0
 VWL10 WL10 0 0
 VWL11 WL11 0 0
-VWL12 WL12 0 0
+VWL13 WL13 0 0
 
 * Q drives a kit gate and 10 fF of wire
 VLOAD VLOAD 0 {vdd}
 XLOAD QL Q VLOAD 0 sg13g2_inv_1
 CQ Q 0 10f
 
-* words 13 and 15 hold zeros and word 14 ones, as in the access bench
-.ic v(xcol.xcell13_q)=0 v(xcol.xcell13_qb)=1.0 v(xcol.xcell14_q)=1.0 v(xcol.xcell14_qb)=0
+* words 12 and 14 hold ones and word 15 zeros, as in the access bench
+.ic v(xcol.xcell12_q)=1.0 v(xcol.xcell12_qb)=0 v(xcol.xcell14_q)=1.0 v(xcol.xcell14_qb)=0
 .ic v(xcol.xcell15_q)=0 v(xcol.xcell15_qb)=1.0
 
 .control

@@ -17,21 +17,20 @@ IIBN VDD VBN 10u
 VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
 
-* The slowest history of the access bench: a read of row 14, a write of ones
-* into row 13, then the read of row 15 that is timed, with edges at 1, 11 and
-* 21 ns. Every pin is behind 1 kohm with 50 ps edges.
+* The history of the access bench's slowest read at ss: a write of zeros
+* into row 12, a read of row 14, then the read of row 15 that is timed, with
+* edges at 1, 11 and 21 ns. Every pin is behind 1 kohm with 50 ps edges.
 VCLK CLK_SRC 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 11n 0 11.05n {vdd} 16n {vdd} 16.05n 0
 + 21n 0 21.05n {vdd} 26n {vdd} 26.05n 0)
-VA0 A0_SRC 0 pwl(0 0 2n 0 2.05n {vdd})
-VA1 A1_SRC 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd})
-VWE WE_SRC 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0)
-VD D_SRC 0 pwl(0 0 2n 0 2.05n {vdd})
+VA0 A0_SRC 0 pwl(0 0 12n 0 12.05n {vdd})
+VA1 A1_SRC 0 pwl(0 0 2n 0 2.05n {vdd})
+VWE WE_SRC 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 VHIGH HIGH_SRC 0 {vdd}
 RCLK CLK_SRC CLK 1k
 RA0 A0_SRC A0 1k
 RA1 A1_SRC A1 1k
 RWE WE_SRC WE 1k
-RD D_SRC D 1k
+RD D 0 1k
 RCS HIGH_SRC CS 1k
 RA2 HIGH_SRC A2 1k
 RA3 HIGH_SRC A3 1k
@@ -51,7 +50,7 @@ xbias VBN VBP VBC VBWP VCLAMP VDD 0 bias
 
 .control
 set num_threads=1
-save v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl13) v(wl14) v(wl15) v(dl15)
+save v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl12) v(wl14) v(wl15) v(dl15)
 + v(vdd) i(vdd) v(vcl_src) i(vcl)
 tran 5p 31n 0 20p
 
@@ -69,7 +68,7 @@ print t_clk_wl_ns t_clk_sae_ns e_front_pj
 
 set wr_singlescale
 set wr_vecnames
-linearize v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl13) v(wl14) v(wl15) v(dl15)
-wrdata front.txt v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl13) v(wl14) v(wl15) v(dl15)
+linearize v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl12) v(wl14) v(wl15) v(dl15)
+wrdata front.txt v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl12) v(wl14) v(wl15) v(dl15)
 .endc
 .end

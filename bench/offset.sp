@@ -15,8 +15,8 @@
 
 * This line comes after the corner's header and replaces its gear and
 * reltol=1e-4: at ss, -40 C, three mismatch samples tied at the same ratios in
-* 61 % of the CPU time.
-.option klu method=trap reltol=2e-4
+* 61 % of the CPU time at reltol 2e-4, and again at 3e-4 in 90 % of that.
+.option klu method=trap reltol=3e-4
 
 VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}

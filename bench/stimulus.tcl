@@ -56,13 +56,13 @@ proc schedule_access {} {
         [list w 12 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
-# The model's transistor read: the access bench's slowest history (a read of
-# word 14, then a write of ones into word 13), then the read of word 15 that
-# is timed.
+# The model's transistor read: the history of the access bench's slowest read
+# at ss (a write of zeros into word 12, then a read of word 14), then the read
+# of word 15 that is timed.
 proc schedule_model {} {
     set one [string repeat 1 16]
     set zero [string repeat 0 16]
-    return [list [list r 14 $one] [list w 13 $one] [list r 15 $zero]]
+    return [list [list w 12 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
 # One drawn column on its own: every read either follows a write of the

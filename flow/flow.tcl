@@ -125,9 +125,9 @@ set started [clock milliseconds]
 
 # Constraints
 # The macro samples A, CS, WE and D at the edge and drives Q 1.9 ns (ff) to
-# 3.9 ns (ss) after it, so its setup and hold times are the output delays and
-# its access range the input delay. start and rst_n come from flip-flops of
-# the system on the same clock.
+# 3.9 ns (ss) after it, so the datasheet's setup and hold times are the
+# output delays and its access range the input delay. start and rst_n come
+# from flip-flops of the system on the same clock.
 set sdc [file join $run march_bist.sdc]
 write_file $sdc [subst -nocommands {# March C- controller beside the heath-clamp macro, 10 ns clock
 create_clock -name clk -period 10.0 [get_ports clk]
@@ -140,10 +140,10 @@ source $arrival
 set outside [at_mean_arrival clk]
 
 # macro pins
-set_output_delay {*}\$outside -max 0.051 [get_ports {cs we addr[*]}]
-set_output_delay {*}\$outside -min -0.055 [get_ports {cs we addr[*]}]
-set_output_delay {*}\$outside -max 0.010 [get_ports {wdata[*]}]
-set_output_delay {*}\$outside -min -0.125 [get_ports {wdata[*]}]
+set_output_delay {*}\$outside -max 0.07 [get_ports {cs we addr[*]}]
+set_output_delay {*}\$outside -min -0.07 [get_ports {cs we addr[*]}]
+set_output_delay {*}\$outside -max 0.03 [get_ports {wdata[*]}]
+set_output_delay {*}\$outside -min -0.15 [get_ports {wdata[*]}]
 set_input_delay {*}\$outside -max 3.9 [get_ports {q[*]}]
 set_input_delay {*}\$outside -min 1.9 [get_ports {q[*]}]
 

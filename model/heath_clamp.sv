@@ -16,10 +16,11 @@ module heath_clamp (
     real t_access_ns;
     real e_read_pj;
     real vdd;
-    real t_setup_a_ns = 0.051;
-    real t_hold_a_ns = 0.055;
-    real t_setup_d_ns = 0.010;
-    real t_hold_d_ns = 0.125;
+    // the datasheet's setup and hold, above the worst setup_hold run
+    real t_setup_a_ns = 0.07;
+    real t_hold_a_ns = 0.07;
+    real t_setup_d_ns = 0.03;
+    real t_hold_d_ns = 0.15;
     real t_clk_high_ns = 2.0;
     real t_cycle_ns = 10.0;
 

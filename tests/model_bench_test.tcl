@@ -52,7 +52,7 @@ check "model loads fail on a garbled width" {$code == 1} $message
 # replay: a ramp on SE, flat lines elsewhere
 proc write_front {path rows} {
     set file [open $path w]
-    puts $file "time v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl13) v(wl14) v(wl15) v(dl15)"
+    puts $file "time v(clk) v(se) v(se_n) v(pre_n) v(pre) v(sae) v(wde) v(wl12) v(wl14) v(wl15) v(dl15)"
     foreach row $rows { puts $file $row }
     close $file
 }

@@ -56,15 +56,15 @@ check "model reads back at 1.08 V" {[figure $output q_first] eq "a5c3"} $output
 lassign [model_energy $output] reads writes energy
 check "model read energy is eight reads of 13.5 pJ" {$energy ne "" && abs($energy - 108.0) < 0.001} $output
 
-# setup of A: 0.080 ns meets the 0.051 ns default, 0.030 ns does not
+# setup of A: 0.080 ns meets the 0.07 ns default, 0.040 ns does not
 lassign [model_run $model_binary +case=setup_a +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.2] code output
 check "model reads with A set up 0.080 ns ahead" {$code == 0 && [figure $output q_setup_met] eq "a5c3"} "exit $code, $output"
-check "model returns X with A set up 0.030 ns ahead" {[figure $output q_setup_missed] eq "xxxx"} $output
+check "model returns X with A set up 0.040 ns ahead" {[figure $output q_setup_missed] eq "xxxx"} $output
 check "model reports the setup of A" {[regexp -line {^heath_clamp: setup A at 555\.000 ns} $output]} $output
 check "model reports nothing else in the setup case" {[llength [regexp -all -line -inline {^heath_clamp: [a-z ]+ [A-Z]+ at} $output]] == 1} $output
 check "model keeps the word after a bad read" {[figure $output q_after] eq "a5c3"} $output
 
-# hold of D: 0.200 ns meets the 0.125 ns default, 0.100 ns spoils the word
+# hold of D: 0.200 ns meets the 0.15 ns default, 0.100 ns spoils the word
 lassign [model_run $model_binary +case=hold_d +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.2] code output
 check "model stores D held 0.200 ns" {$code == 0 && [figure $output q_hold_met] eq "1234"} "exit $code, $output"
 check "model stores X with D held 0.100 ns" {[figure $output q_hold_missed] eq "xxxx"} $output

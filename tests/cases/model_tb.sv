@@ -109,7 +109,7 @@ module model_tb;
             late_read(4'd5, 0.080);
             $display("q_setup_met = %h", Q);
             read(4'd6);
-            late_read(4'd5, 0.030);
+            late_read(4'd5, 0.040);
             $display("q_setup_missed = %h", Q);
             read(4'd5);
             $display("q_after = %h", Q);

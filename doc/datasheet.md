@@ -1,22 +1,26 @@
 # heath-clamp datasheet
 
-256-bit single-port 6T SRAM, 16 words of 16 bits, on IHP SG13G2 (sg13_lv devices and sg13g2_stdcell logic), read with a regulated clamp-mirror current-mode sense stage.
+heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It reads in current mode: a regulated clamp-mirror holds every bitline 250 mV below VDD, and a latch comparator decides the bit on the difference of the two bitline currents, copied by matched PMOS mirrors. A rising clock edge starts a self-timed cycle, so the energy of a read does not depend on the clock period.
 
-Status: second cut. The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted; the control block, row decoder and bias are schematics. Figures say whether they come from the schematic or the extracted column, and name the run that made them. Rows that are not met stand in `signoff/pending` with their figures.
+The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit @RUN@ (@RUNDATE@), called "the CI run" below.
 
-The corners are those of the locked limits: tt at 1.2 V and 27 C, ss at 1.08 V and -40 C, ff at 1.32 V and 105 C, sf at 1.08 V and -40 C, fs at 1.08 V and 105 C. The whole run's table is in the README.
+## Block diagram
 
-## Operating conditions
+```
+  CLK CS WE A[3:0]                         D[15:0]
+        |                                     |
+  +-----v------+  WL[15:0]  +-----------------v-----------------+
+  |  control   |--+-------->|  bitcell array, 16 x 16          |
+  | (stdcells) |  |  row    |  one BL/BLB pair per data bit     |
+  +-----+------+  | decoder +-----------------------------------+
+        |         +-------->|  precharge + write driver   x16   |
+        | PRE_N SE WDE SAE  |  clamp-mirror sense stage   x16   |<-- VCLAMP, IBN
+        +------------------>|  latch comparator + output  x16   |
+                            +-----------------+-----------------+
+                                              v Q[15:0]
+```
 
-| Item | Value |
-|---|---|
-| VDD | 1.08 to 1.32 V |
-| Temperature | -40 to 105 C |
-| VCLAMP | VDD - 0.25 V from the SoC's reference; the benches drive it behind 100 ohm |
-| IBN | 10 uA sunk into the macro; may be off in standby, then about 0.5 us before the first read |
-| Clock period | 10 ns at least; the high phase may be as short as 2 ns |
-| Inputs | driven behind 1 kohm with 50 ps edges in every bench |
-| Q load | a kit gate and 10 fF of wire |
+There is no column multiplexer, so each column carries one data bit. The control block latches the inputs, sequences the precharge, sense and write enables from a delay chain, and times the word line. The bias block turns IBN into VBN for the tails and bleeds, VBP for the parked feed gates, VBC for the mirror cascodes and VBWP for the word-line ramp, and decouples VCLAMP and VBN with MOS capacitors.
 
 ## Pins
 
@@ -28,72 +32,117 @@ The corners are those of the locked limits: tt at 1.2 V and 27 C, ss at 1.08 V a
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
 | Q[15:0] | output | read data, held until the next read |
-| VCLAMP | analog input | clamp level |
-| IBN | analog input | bias current |
-| VDD, VSS | supply | |
+| VCLAMP | analog input | clamp level, VDD - 0.25 V from the SoC's reference |
+| IBN | analog input | 10 uA sunk into the bias diode; may be off in standby |
+| VDD, VSS | supply | 1.08 to 1.32 V |
 
-## Cycle
+## Operating conditions
 
-A rising edge of CLK with CS high closes the input latches and starts a cycle that times itself; the latches reopen only once CLK is low and the cycle has ended. A read lowers SE_N, which powers the feeds, and raises SE two gates later, which starts the tails, bleeds and amplifier loads while the precharge still holds both bitlines at VCLAMP. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back, at tap 3b the word line falls at the same fixed current, and SE falls with the end of the cycle. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, drops WDE after the word line has fallen and only then closes the precharge.
+| Item | Value |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| VCLAMP | VDD - 0.25 V within 50 mV; the benches drive it behind 100 ohm |
+| IBN | 10 uA; after it returns from standby, 0.5 us before the first read |
+| Inputs | every bench drives them behind 1 kohm with 50 ps edges |
+| Q load | a kit gate and 10 fF of wire in every bench |
 
-| Figure, ns from the clock edge, slowest read (access runs of the clean-clone CI run of 29281a0, extracted column) | tt | ss, -40 C | ff |
-|---|---|---|---|
-| SE at 50 % | 0.60 | 0.91 | 0.45 |
-| Precharge release (PRE_N at 50 %) | 0.74 | 1.14 | 0.56 |
-| Word line of the read row at 50 % | 1.28 | 1.86 | 1.04 |
-| SAE at 50 % | 1.75 | 2.79 | 1.30 |
-| Q at 50 % | 2.45 | 3.89 | 1.91 |
-| Precharge back (PRE_N at 50 %) | 2.03 | 3.26 | 1.51 |
-| Word line of the read row falling through 50 % | 2.28 | 3.63 | 1.70 |
-| SE falling through 50 % | 2.73 | 4.39 | 2.02 |
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, with the worst-case resistors and capacitors), ff (1.32 V, 105 C, best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 105 C).
+
+## Cycle timing
+
+A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge and stay closed until the cycle has ended, however short the high phase is. A read lowers SE_N, which powers the feeds, and raises SE two gates later, which starts the tails, bleeds and amplifier loads while the precharge still holds both bitlines at VCLAMP. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back, at tap 3b the word line falls, and SE falls with the end of the cycle. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, and drops WDE after the word line has fallen.
+
+| Parameter | Min | Max | Unit | Source |
+|---|---|---|---|---|
+| Clock period | 10 | | ns | every bench runs at 10 ns |
+| Clock high | 2.0 | | ns | control runs at every corner (2 ns high phase) |
+| Setup of A, CS, WE | 0.07 | | ns | setup_hold runs, worst @SETUP_A@ ns (@SETUP_A_AT@) |
+| Hold of A, CS, WE | 0.07 | | ns | setup_hold runs, worst @HOLD_A@ ns (@HOLD_A_AT@) |
+| Setup of D | 0.03 | | ns | setup_hold runs, worst @SETUP_D@ ns (@SETUP_D_AT@) |
+| Hold of D | 0.15 | | ns | setup_hold runs, worst @HOLD_D@ ns (@HOLD_D_AT@) |
+| Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.45 ns, extracted |
+| Read access, ss (1.08 V, -40 and 105 C) | | 3.9 | ns | access runs 3.89 ns, extracted |
+
+The setup and hold limits of the first column are the datasheet's own: the model checks them, the controller's flow takes them as output delays, and CI holds the setup_hold runs of every corner to them. Times count between the 50 % points of the source edges. A negative measured setup means that the pin may still change that long after the edge. A user's flip-flops that share CLK must hold A, CS and WE for at least 0.07 ns and D for at least 0.15 ns after the edge, with margin for the clock skew between them and the macro.
+
+Setup and hold at each corner (setup_hold runs of the CI run, searches of 8 halvings in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search):
+
+@SETUP_HOLD_TABLE@
 
 ## Read access
 
-Clock edge at 50 % to the far Q at 50 %, the far row and the far column, worst of a read from the disabled state, after a read of the other data and after a write of the opposite data into another word. A read whose Q is wrong at the end of its cycle counts as a misread and takes the whole cycle.
+Clock edge to the far Q at 50 %, the far row and the far column, worst of a read from the disabled state, after a read of the other data and after a write of the opposite data into another word (access runs of the CI run, extracted column). A read whose Q is wrong at the end of its cycle counts as a misread and takes the whole cycle; there was none.
 
-| Corner | Extracted column |
-|---|---|
-| ss, 1.08 V, -40 C | 3.89 ns |
-| ss, 1.08 V, 105 C | 3.89 ns |
-| tt, 1.2 V, 27 C | 2.45 ns |
-| ff, 1.32 V, 105 C | 1.91 ns |
-| sf, 1.08 V, -40 C | 3.10 ns |
-| fs, 1.08 V, 105 C | 3.14 ns |
+@ACCESS_TABLE@
 
-The figures are the access runs of the clean-clone CI run of commit 29281a0, with no misread at any corner. The extracted figure misses the 3.5 ns of the specification: at ss, -40 C the latch comparator spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
+The ss figure misses the 3.5 ns of the specification. At ss, -40 C the latch comparator spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
 
-## Setup and hold
+The read sequence at the three main corners, from the slowest read of the access runs of the CI run:
 
-See the table in the README (setup_hold runs at every corner). At ss the address needs 0.051 ns of setup and 0.055 ns of hold, the data 0.004 ns of setup and 0.125 ns of hold.
+@SEQUENCE_TABLE@
 
-## Energy and leakage
+![Read at ss](read_waveform.png)
+
+![Access against supply and temperature](access_supply_temperature.png)
+
+## Energy and standby
 
 | Figure | Value | Run |
 |---|---|---|
-| Energy of a 16-bit read, tt | 28.8 pJ | macro run of the clean-clone CI run of 29281a0, extracted column |
-| Standby supply current, ff, IBN off, clock stopped | 21.3 uA | standby run of the clean-clone CI run of 29281a0, extracted column |
+| Energy of a 16-bit read, tt | @ENERGY@ pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
+| Energy of a 16-bit read, tt, from the model's block runs | @MODEL_ENERGY_TT@ pJ | model run at tt of the CI run |
+| Standby supply current, ff, IBN off, clock stopped | @STANDBY@ uA | standby run of the CI run, extracted column |
 
-The read energy misses the 15 pJ of the specification. The first cut's 11.9 pJ was read before VBN had settled; the design notes give the breakdown.
+The read energy misses the 15 pJ of the specification. A one-column deck with a supply for each block puts 0.94 pJ a read in each sense stage, about 15 pJ for sixteen, with 4.1 pJ in the control block and its enable drivers (design notes).
 
-## Sense stage
+## Sense stage and bitcell
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side | 53.7 deg (sf) to 82.9 deg | loop runs of the clean-clone CI run of 29281a0 |
-| Bitline excursion from the clamp level during a read | 89.6 (sf) to 167.7 mV (fs), extracted | access runs of the clean-clone CI run of 29281a0 |
-| Bitline excursion, column alone | 90.7 to 161.6 mV (ff), extracted | column.toml run of the clean-clone CI run of 29281a0 |
-| Input-referred offset, ss, -40 C, 30 samples | mean -5.6 %, 3 sigma span -36.1 to +24.8 % of the cell current | offset runs of the clean-clone CI run of 29281a0 |
-| Parked feed gates off VBP when SE rises | 6 to 12 mV at the first read, 29 to 121 mV at later ones, against 20 mV | access runs of the clean-clone CI run of 29281a0 |
-| Mirror drains from the clamp level at SAE, ss | 42 mV | offset run at ss, no mismatch |
+| Clamp loop phase margin, worse side | @PM_MIN@ to @PM_MAX@ deg | loop runs of the CI run |
+| Bitline excursion from the clamp level during a read | @EXC_MIN@ to @EXC_MAX@ mV, extracted | access runs of the CI run |
+| Input-referred offset, ss, -40 C, 30 samples | @OFFSET@ | offset runs of the CI run |
+| Read static noise margin, mean minus 3 sigma | @SNM@ | snm runs of the CI run, 30 samples a corner |
+| Write margin, mean minus 3 sigma | @WM@ | wm runs of the CI run, 30 samples a corner |
+
+The excursion misses the 60 mV of the specification at every corner; the worst falls just after the word line rises, while the amplifiers slew the large feed gates (design notes).
+
+![Read butterfly](read_butterfly.png)
+
+![Write margin](write_margin.png)
 
 ## Function
 
-The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words, each from an operating point with the cells set by .ic. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the clean-clone CI run of commit 29281a0).
+The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the CI run).
 
-## Layout
+## Timed model
 
-![Column slice](column.png)
+`model/heath_clamp.sv` is a timed real-number SystemVerilog model for Icarus with the macro's pins, VCLAMP and IBN as real inputs (volts and amperes). It stores the 256 bits, drives Q the corner's access time after the edge, checks the setup and hold above, the clock high time, the period, the clamp level and the bias, and puts X on what a violated check touches, with a line that starts with `heath_clamp:`. It takes its figures as plusargs:
 
-The column slice is 8.0 um wide and 203 um tall, 1,620 um2 (column.toml run of the clean-clone CI run of commit 29281a0). The bitcell array takes 20.6 um of the height and the sense stage and latch comparator about 167 um; the periphery is not compacted. Sixteen slices make about 25,900 um2 of columns. The decoder, control block and bias are not drawn, so the area of the whole macro is not given yet.
+| Plusarg | Meaning | Default |
+|---|---|---|
+| `+t_access_ns` | access time of the corner | none, required |
+| `+e_read_pj` | energy of a read | none, required |
+| `+vdd` | supply, for the clamp-level check | none, required |
+| `+t_setup_a_ns`, `+t_hold_a_ns` | setup and hold of A, CS, WE | 0.07, 0.07 |
+| `+t_setup_d_ns`, `+t_hold_d_ns` | setup and hold of D | 0.03, 0.15 |
+| `+t_clk_high_ns`, `+t_cycle_ns` | clock high time and period | 2.0, 10.0 |
 
-The picture is `build/layout/column.png`, made by `make layout` (`klayout -zz -r layout/column_png.py`) and copied here.
+The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the CI run):
+
+@MODEL_TABLE@
+
+## Layout and area
+
+![Column slice](column_layout.png)
+
+The column slice is 8.0 um wide and 203 um tall, 1,620 um2 (column.toml run of the CI run). The bitcell array takes 20.6 um of its height and the sense stage and latch comparator most of the rest; the periphery is not compacted. The whole macro has not been drawn, so its area is an estimate: sixteen slices make 25,900 um2, the control block holds 87 kit cells of 1,415 um2 (about 2,000 um2 placed at 70 %), the bias holds 1,250 um2 of MOS decoupling and replicas (about 1,500 um2), and the decoder's two predecoders and sixteen word-line drivers, 216 transistors at the density of the kit's NAND2, take about 400 um2. That makes about 30,000 um2, 0.03 mm2, before any compaction of the periphery.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges (README). The drawn column read 5 of 5 at every crossing with the current circuit, and the loop, read SNM and write margin held their rows there.
+
+## Curves
+
+The PNGs come from `make curves`, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. Each script names the run that it plots.

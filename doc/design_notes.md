@@ -1,11 +1,50 @@
 # Design notes
 
 Each failure met while building the macro, with its cause and its fix. The
-second cut (read order, sense stage, latch and word line) comes first; the
-first cut's notes follow it. Figures from the one-column read deck were read
+model, controller and flow come first, then the second cut (read order, sense
+stage, latch and word line), then the first cut. Figures from the one-column read deck were read
 off a development copy of the column bench (control block, decoder, bias and
 one column with its wire estimates, five reads after writes of opposite data)
 run with ngspice at the named corner; they are not CI runs.
+
+## Model, controller and flow
+
+**The latch decision came after Q at ff.** The model's column run first took
+the latch decision where its inputs were half the supply apart. At ff the
+output stage had switched Q before that, and the decision-to-Q figure read
+-0.21 ns (model run at ff). Fix: the decision is taken where the inputs are a
+quarter of the supply apart, which comes before Q at every corner.
+
+**A misread voided the model bench.** With the planted SAE-driver fault the
+transistor read never crossed, and the bench stopped on the failed measure
+instead of printing a figure. Fix: as in the access bench, a read that is
+wrong at the end of its cycle or never crosses takes the whole 10 ns cycle,
+in the column run and in the transistor read, so the model's access moves and
+the row sees it.
+
+**Zero-delay logic broke the model's hold checks.** The controller's
+flip-flops moved A and D at the very edge that the model samples, so every
+cycle read as a hold violation. Fix: both testbenches put 0.3 ns between the
+controller and the macro pins, about a flip-flop's clock-to-Q on the slow
+Liberty. The flow times the real paths.
+
+**The first read came before the bias had settled.** The model returns X for
+reads within 0.5 us of IBN rising, and the first March read came at about
+200 ns. Fix: the testbenches release reset 600 ns after IBN rises.
+
+**Single stuck cells passed three wrong controllers.** In a throw-away copy, a
+controller that stored the wrong element's address, one that kept the last
+failure instead of the first, and one that raised done a cycle before its
+last compare all reported a single stuck cell correctly. Fix: the bench adds
+two stuck cells at different words and single flips of a bit as the last
+element starts at words 7 and 15, each with its expected first failing
+address; all three wrong copies then failed.
+
+**Hold margin from the clock tree.** Output delays written against the ideal
+clock count the controller's clock-tree delay as free hold margin on A and D.
+Fix: the flow's constraints take the port budgets from the mean clock arrival
+at the registers (the procedures installed beside signoff), so the 0.125 ns
+data hold is met on real paths (0.114 ns of slack at the fast corner).
 
 ## Second cut
 
