@@ -7,9 +7,11 @@ from the kit's models and Liberty. A second reading of the plan added the cases
 C1 to C4, and the first transistor cut added R13 to R19. The table gives each
 failing case, its severity, what the design does about it now, and the test or
 run that covers it with its outcome. Every outcome comes from the whole run of
-``.ci/run`` on a clean clone of commit @RUN@ (called the CI run below), with
+``.ci/run`` on a clean clone of commit 3660e3a (called the CI run below), with
 the drawn column extracted in the access, macro, standby and model benches,
-unless it names another run.
+unless it names another run. The clean-clone run of the last commit, 839a39a,
+had not finished its macro and setup and hold runs when this table was
+written; where its figures are used, the outcome says so.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +94,8 @@ unless it names another run.
        the word line falls, and SE falls last.
      - macro bench prints VCLAMP's minimum and the charge of each write; the
        access bench measures the excursion over the whole read. Outcome:
-       enable_order is met at every corner; VCLAMP falls @VCL_DROP@ below
-       its level during the macro runs, with @VCL_CHARGE@ pC a write.
+       enable_order is met at every corner; VCLAMP falls 32 mV (ss) to 86 mV (ff) below
+       its level during the macro runs, with 1.37 to 1.80 pC a write.
    * - R8
      - ss: input flip-flops put SE at 0.8 ns and WL at 0.87 ns, leaving the
        loops 0.07 ns.
@@ -112,7 +114,7 @@ unless it names another run.
      - Four whole-macro decks of four words each run side by side from an
        operating point, on trapezoidal integration at reltol 3e-4 with KLU.
      - macro bench at every corner, cost in the README's core-minute table.
-       Outcome: bits_correct 1024 at all five corners; @MACRO_CPU@.
+       Outcome: bits_correct 1024 at all five corners; one part deck with the extracted column takes 920 s of CPU at tt (reltol 3e-4) and about 1,050 s at ss, sf and fs (5e-4), measured outside CI.
    * - R10
      - ff: the feed's gm differs 7.5 times between the sides, so one zero
        cannot give both 60 degrees.
@@ -201,9 +203,9 @@ unless it names another run.
      - No static VBP driver. The mirror branches are not switched off after
        the decision: cutting them steps the mirror drains and kicks the feed
        gates in the middle of the read.
-     - macro bench, read_energy at tt. Outcome: @ENERGY@ pJ against 15 pJ,
+     - macro bench, read_energy at tt. Outcome: 29.0 pJ against 15 pJ,
        missed and listed with three attempts; the model's block runs give
-       @MODEL_ENERGY_TT@ pJ.
+       31.2 pJ.
    * - R19
      - CI cannot hold the drawn column, the model and the faults.
      - high
@@ -213,7 +215,7 @@ unless it names another run.
        limit; the circuit faults run on the loop bench and on the model bench
        at tt; the model compares on one read cycle after its history.
      - the clean-clone CI time and the core-minute table in the README.
-       Outcome: @CI_TIME@.
+       Outcome: the clean-clone CI run of 3660e3a took 73.9 minutes and 480 core-minutes of user time, with other work on the machine; the run of 839a39a, on an otherwise idle machine, had its last macro runs still going after 70 minutes when this table was written, so the 60 minutes of the plan are missed (listed as ci_time).
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.
@@ -242,7 +244,7 @@ unless it names another run.
      - The offset bench contains the control block and the row decoder, so
        WL, SE and SAE come with their own intervals at the corner.
      - offset bench. Outcome: SAE comes from the control block itself in
-       every offset run, @OFFSET_SAE@.
+       every offset run, 2.63 to 2.71 ns after the clock edge at ss over both temperatures.
    * - C4
      - No setup or hold time between the macro and the logic that drives it.
      - medium
@@ -251,6 +253,6 @@ unless it names another run.
        the controller's flow takes them as output delays.
      - setup_hold bench at every corner against rows of our own, and the
        flow's hold slack. Outcome: the worst measured figures are
-       @SETUP_HOLD_WORST@ against the datasheet's 0.07, 0.07, 0.03 and
-       0.15 ns; the controller's worst hold slack is @FLOW_HOLD_FAST@ ns at
-       the fast corner, on D.
+       0.051 ns of address setup, 0.055 ns of address hold, 0.010 ns of data setup and 0.125 ns of data hold (setup_hold runs through signoff sim at each corner, on the circuit of both CI runs) against the datasheet's 0.07, 0.07, 0.03 and
+       0.15 ns; the controller's worst hold slack is 0.099 ns at
+       the fast corner, on D (flow run of 839a39a).

@@ -4,9 +4,9 @@ heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a m
 
 The read starts the clamp loops against bitlines that the precharge still holds, releases them, and only then ramps the word line at a fixed current from the IBN reference. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 53 degrees of phase margin.
 
-A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within @MODEL_WORST@ % of a whole-macro read on transistors. A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
+A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 2.6 % of a whole-macro read on transistors. A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
-Four binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (89.6 to 167.7 mV, extracted, against 60 mV), the sense offset at ss, -40 C (mean and 3 sigma from -36.1 to +24.8 % against 30 %), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (@ENERGY@ pJ against 15 pJ). The parked feed gates also stand up to 121 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
+Four binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (89.6 to 167.7 mV, extracted, against 60 mV), the sense offset at ss, -40 C (mean and 3 sigma from -35.4 to +23.9 % against 30 %), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (29.0 pJ against 15 pJ). The parked feed gates also stand up to 121 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -24,15 +24,46 @@ Four binding rows are missed, each listed in `signoff/pending` with its figure a
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of commit @RUN@ (@RUNDATE@, eight threads, with an empty HOME and `../shared` beside it), the `spec/table.md` of each configuration as written. Both ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
+From the whole run of `.ci/run` on a clean clone of commit 3660e3a (2026-12-26, eight threads, with an empty HOME and `../shared` beside it), the `spec/table.md` of each configuration as written. Both ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
 
-@TABLE_MACRO@
+The last commit differs from 3660e3a in the model bench's history (now that of the access bench's slowest read at ss), the setup and hold rows and the datasheet's setup and hold in the model and the flow, and the integration tolerance of the offset decks and of the macro decks at the corners other than tt (Run time). Its own clean-clone run (commit 839a39a) had finished every bench but the last macro runs and the setup and hold runs when this was written; the figures below that come from it say so. It gave: model_access at most 2.6 % (fs) and the model's typical access 2.40 ns, the same bist and flow figures except a hold slack of 0.099 ns at the fast corner, an offset at ss, -40 C of mean -5.8 % with mean and 3 sigma from -35.4 to +23.9 %, and the same access, excursion, loop, standby and control figures as the table. Its macro, setup and hold and fault results are not known here; the setup and hold figures below come from `signoff sim` runs on the same circuit, and the macro's bits at 5e-4 from `signoff sim` runs at ss, sf and fs.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 | 3.8904 | ns | ss temp=-40 | 3.8887 | 3.8904 | missed on the schematic |
+| Excursion of either bitline from the clamp level during a read, extracted | at most 60 | 167.7 | mV | fs | 89.577 | 167.7 | missed on the schematic |
+| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 | -36.069 | % | ss temp=-40, 3sigma of 30 samples | -36.069 | 24.819 | missed on the schematic |
+| Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met on the schematic |
+| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met on the schematic |
+| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 29 | pJ | tt | 29 | 29 | missed on the schematic |
+| Model access time against the extracted transistors, absolute error | at most 15 | 2.69 | % | fs | 0.0995 | 2.69 | met on the schematic |
+| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
+| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
+| Phase margin of the clamp loop with its bitline load, worse of the cell-current and bleed-only sides | at least 45 | 53.743 | deg | sf | 53.743 | 82.949 | met on the schematic |
+| Self-checking bench of the March C- controller around the macro model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Read and write operations of one March C- pass over 16 words | at least 160 | 160 |  | tt | 160 | 160 | met |
+| Outputs of the March C- controller left unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the March C- controller after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the March C- controller, slow corner, 5% derate | at least 0 | 4.423 | ns | tt | 4.423 | 4.423 | met |
+| Worst hold slack of the March C- controller, slow corner, 5% derate | at least 0 | 0.315 | ns | tt | 0.315 | 0.315 | met |
+| Worst setup slack of the March C- controller, fast corner, 5% derate | at least 0 | 5.405 | ns | tt | 5.405 | 5.405 | met |
+| Worst hold slack of the March C- controller, fast corner, 5% derate | at least 0 | 0.114 | ns | tt | 0.114 | 0.114 | met |
+| Macro standby leakage, fast, 1.32 V, 105 C | at most 5 | 21.255 | uA | ff | 21.255 | 21.255 | missed on the schematic (stretch) |
+| Read access at slow, worse of -40 and 105 C, extracted, stretch | at most 2.5 | 3.8904 | ns | ss temp=-40 | 3.8887 | 3.8904 | missed on the schematic (stretch) |
+| Word lines raised other than the addressed one, or the addressed one missing, over six cycles that include a 2 ns clock high phase with the address moved while the word line is up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.5794 | ns | tt | 0.5794 | 1.0447 | met on the schematic |
+| Enables raised out of turn: sense in a write, any enable while deselected, the write driver in a read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Read access at typical, 1.2 V, 27 C, from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.4 | ns | tt | 2.4 | 2.4 | met on the schematic |
 
 The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, and the planted spacing fault is caught.
 
-@TABLE_COLUMN@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Reads of the drawn column alone that return the written data, of 5, each after a write of the opposite data or a change of data | at least 5 | 5 |  | tt | 5 | 5 | met |
+| Excursion of either bitline from the clamp level over a read cycle of the column alone, extracted | at most 60 | 161.63 | mV | ff | 90.712 | 161.63 | missed |
 
-Every read of the access bench returned the right data at every corner; its runs printed the access time and the excursion as follows (access runs of that CI run). The slowest read at ss is the sixth, a read of zeros that follows a read of ones, which in turn follows a write of zeros into another word.
+Every read of the access bench returned the right data at every corner; its runs printed the access time and the excursion as follows (access runs of the run of 3660e3a). The slowest read at ss is the sixth, a read of zeros that follows a read of ones, which in turn follows a write of zeros into another word.
 
 | Corner | Access, ns | Excursion, mV |
 |---|---|---|
@@ -43,7 +74,7 @@ Every read of the access bench returned the right data at every corner; its runs
 | sf, 1.08 V, -40 C | 3.10 | 89.6 |
 | fs, 1.08 V, 105 C | 3.14 | 167.7 |
 
-All 60 offset runs gave a value: at ss, -40 C the mean is -5.6 % and the mean and 3 sigma span -36.1 to +24.8 %, at 105 C -8.0 % and -29.4 to +13.4 % (offset runs of that CI run).
+All 60 offset runs gave a value: at ss, -40 C the mean is -5.6 % and the mean and 3 sigma span -36.1 to +24.8 %, at 105 C -8.0 % and -29.4 to +13.4 % (offset runs of the run of 3660e3a, at reltol 2e-4). At reltol 3e-4 (run of 839a39a) the same 30 samples gave -5.8 % and -35.4 to +23.9 % at -40 C and -7.9 % and -29.4 to +13.6 % at 105 C.
 
 ## Timed model
 
@@ -57,11 +88,17 @@ The model bench (`bench/model.tcl`) makes those figures at each corner from thre
 | column | the extracted column with its own bias, driven by the front run's waveforms replayed as sources, Q loaded as in the macro | SAE to the latch decision (inputs a quarter of the supply apart) and on to Q, and the column's energy |
 | path | the access deck itself, the whole macro with sixteen extracted columns, on the same three cycles | the access on transistors |
 
-The model's access is CLK to SAE plus SAE to the decision plus the decision to Q, and its read energy is the front once and the column sixteen times. Icarus then runs March C- with the controller on the model at those figures, and the access that the testbench sees on Q is compared with the transistor read (model runs of the CI run):
+The model's access is CLK to SAE plus SAE to the decision plus the decision to Q, and its read energy is the front once and the column sixteen times. Icarus then runs March C- with the controller on the model at those figures, and the access that the testbench sees on Q is compared with the transistor read (model runs of the clean-clone run of 839a39a):
 
-@MODEL_TABLE@
+| Corner | Model access, ns | Transistors, ns | Error, % | CLK to SAE, ns | SAE to decision, ns | Decision to Q, ns | Model energy, pJ |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 2.402 | 2.440 | -1.6 | 1.75 | 0.53 | 0.12 | 31.2 |
+| ss, 1.08 V, -40 C | 3.789 | 3.887 | -2.5 | 2.77 | 0.64 | 0.38 | 31.5 |
+| ff, 1.32 V, 105 C | 1.737 | 1.725 | +0.7 | 1.31 | 0.52 | -0.10 | 33.9 |
+| sf, 1.08 V, -40 C | 3.052 | 3.066 | -0.5 | 2.27 | 0.53 | 0.26 | 29.6 |
+| fs, 1.08 V, 105 C | 3.059 | 3.141 | -2.6 | 2.22 | 0.61 | 0.22 | 27.9 |
 
-The model's energy is @MODEL_ENERGY_GAP@ above the macro bench's @ENERGY@ pJ at tt. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
+The model's energy is 2.2 pJ (8 %) above the macro bench's 29.0 pJ at tt. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
 
 ## Self-test controller and its flow
 
@@ -71,15 +108,15 @@ The model's energy is @MODEL_ENERGY_GAP@ above the macro bench's @ENERGY@ pJ at 
 
 | Figure | Value |
 |---|---|
-| Failed checks, March C- bench | @BIST_FAILURES@ |
-| Operations of one pass | @BIST_OPS@ |
-| Unknown output bits after reset | @BIST_UNKNOWN@ |
-| Routing violations | @FLOW_ROUTE@ |
-| Setup and hold slack, slow corner | @FLOW_SETUP_SLOW@ ns, @FLOW_HOLD_SLOW@ ns |
-| Setup and hold slack, fast corner | @FLOW_SETUP_FAST@ ns, @FLOW_HOLD_FAST@ ns |
+| Failed checks, March C- bench | 0 |
+| Operations of one pass | 160 |
+| Unknown output bits after reset | 0 |
+| Routing violations | 0 |
+| Setup and hold slack, slow corner | 4.423 ns, 0.315 ns |
+| Setup and hold slack, fast corner | 5.405 ns, 0.099 ns |
 | Cells | 266 standard cells, 3,790 um2, 31 flip-flops, on a 20,019 um2 die |
 
-The figures are the bist and flow runs of the CI run; the cell count comes from a flow run of the same script outside CI. The worst hold path is D against its 0.15 ns hold at the fast corner.
+The figures are the bist and flow runs of the clean-clone run of 839a39a; the cell count comes from a flow run of the same script outside CI. The worst hold path is D against its 0.15 ns hold at the fast corner.
 
 ## Pins
 
@@ -97,9 +134,16 @@ The figures are the bist and flow runs of the CI run; the cell count comes from 
 
 A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge of CLK and stay closed until the cycle has ended, however short the high phase of the clock. After IBN returns from standby, VBN needs about 0.5 us before the first read.
 
-Setup and hold at the rising edge of CLK, in ns, from the setup_hold runs of the CI run on the schematic (searches of 8 halvings, in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search; times between the 50 % points of the source edges, every pin behind 1 kohm with 50 ps edges). A negative setup means that the pin may still change that long after the edge. CS and WE pass through the same latches as A, on the same enable, and were not measured on their own. Rows of our own hold every corner to the datasheet's figures in the last line, which the model's timing checks and the controller's output delays also use.
+Setup and hold at the rising edge of CLK, in ns, from `signoff sim` runs of the setup_hold bench at each corner on the circuit of 839a39a, schematic (searches of 8 halvings, in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search; times between the 50 % points of the source edges, every pin behind 1 kohm with 50 ps edges). A negative setup means that the pin may still change that long after the edge. CS and WE pass through the same latches as A, on the same enable, and were not measured on their own. Rows of our own hold every corner to the datasheet's figures in the last line, which the model's timing checks and the controller's output delays also use.
 
-@SETUP_HOLD_TABLE@
+| Corner | A setup | A hold | D setup | D hold |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.027 | 0.047 | -0.008 | 0.086 |
+| ss, 1.08 V, -40 C | 0.051 | 0.055 | 0.004 | 0.125 |
+| ff, 1.32 V, 105 C | 0.010 | 0.039 | -0.014 | 0.070 |
+| sf, 1.08 V, -40 C | 0.021 | 0.055 | -0.020 | 0.117 |
+| fs, 1.08 V, 105 C | 0.045 | 0.047 | 0.010 | 0.094 |
+| datasheet, every corner | 0.07 | 0.07 | 0.03 | 0.15 |
 
 A user's flip-flops that share CLK must hold A, CS and WE for at least 0.07 ns and D for at least 0.15 ns after the edge, with margin for the clock skew between them and the macro. The minimum clock period is 10 ns, the period of every bench; the high phase may be as short as 2 ns (control runs at every corner).
 
@@ -161,7 +205,7 @@ The default reltol, which stopped the ramped deck on CLK, now runs through at ev
 
 The access and offset decks now run trap at reltol 2e-4 with KLU as well. The access bench at tt over three temperatures took 1,219 s of CPU against 2,565 s with gear at 1e-4 (signoff sim runs side by side), with the access time within 9 ps and the excursion within 0.4 mV at every temperature; three offset samples at ss, -40 C took 345 s against 561 s and tied at the same ratios. Leaving the offset deck's 50 ps step limit out made it slower (397 s against 266 s for three samples), so it stays.
 
-The model, the controller and its flow, the setup and hold rows and two more faults added about 40 core-minutes to CI, and the first clean-clone run with them (commit 3660e3a) used 480 core-minutes, about 62 minutes on eight cores. Three cuts brought it back, and a fourth was tried and not taken:
+The model, the controller and its flow, the setup and hold rows and two more faults added about 40 core-minutes to CI, and the first clean-clone run with them (commit 3660e3a) used 480 core-minutes, about 62 minutes on eight cores. Three cuts were made and a fourth was tried and not taken, and together they were not enough:
 
 | Change | Measured | Effect on figures |
 |---|---|---|
@@ -170,9 +214,22 @@ The model, the controller and its flow, the setup and hold rows and two more fau
 | macro decks at reltol 5e-4 at the four corners other than tt, whose energy no row judges; tt stays at 3e-4 | one part deck at tt (words 0 to 3): 1,069 s of CPU at 2e-4, 920 s at 3e-4, 792 s at 5e-4 and 665 s at ngspice's default of 1e-3 | read energy of that part 28.78, 29.00, 29.54 and 30.66 pJ; at 5e-4 all four parts read 1024 of 1024 bits at ss, sf and fs (signoff sim runs), while 1e-3 stopped with 'timestep too small' on CLK at ss, sf and fs |
 | access decks at reltol 3e-4 (not taken) | 733 s against 729 s of CPU at ss, -40 C | access 3.924 ns against 3.890 ns, so the access decks stay at 2e-4 |
 
-@CI_TIME_TEXT@ The table gives each bench of that run.
+The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of user time on eight cores, with other work on the machine. The run of commit 839a39a, with these cuts and the machine otherwise idle, still had two of its five macro runs going after 70 minutes when this was written: signoff started them 45 minutes into the run, after the other benches, and each part deck needs about 1,000 s of CPU. Both are past the 60 minutes that the project allows itself and within the hard limit of 120; the item is listed in `signoff/pending` as ci_time. The table gives the cost of each bench.
 
-@CORE_MIN_TABLE@
+| Bench | Runs | CPU a run, measured outside CI | Core-minutes |
+|---|---|---|---|
+| macro (four part decks a corner) | 5 | 3,680 s at tt, 4,170 to 4,300 s at ss, sf and fs | about 340 |
+| offset (30 samples at -40 and 105 C, seven transients each) | 60 | 119 s at ss, -40 C (3e-4) | about 120 |
+| access (five corners, ss at -40 and 105 C, and ss once more for the excursion row) | 7 | 729 s at ss, -40 C | about 80 |
+| model (front, column and a whole-macro read of three cycles) | 5 | about 230 s at ss | about 18 |
+| control | 5 | 136 s at tt | about 11 |
+| setup_hold | 5 | 90 to 119 s | about 8 |
+| column_read (column.toml) | 5 | | about 6 |
+| snm, wm (30 samples at five corners each) | 300 | | about 3 |
+| standby, loop, bist, flow | 12 | flow 88 s | about 4 |
+| faults: sae_driver_small (model at tt), miller_cap_small (loop), bist_down_short, bitcell_m2_spacing (DRC) | | | about 6 |
+
+The CPU figures were taken with `/usr/bin/time` around `signoff sim` runs made while other runs shared the machine, so they are upper bounds; the sum, about 600 core-minutes, is above the 480 of user time that the whole run of 3660e3a took, which is the figure to trust.
 
 ## Layout of the repository
 

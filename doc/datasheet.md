@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It reads in current mode: a regulated clamp-mirror holds every bitline 250 mV below VDD, and a latch comparator decides the bit on the difference of the two bitline currents, copied by matched PMOS mirrors. A rising clock edge starts a self-timed cycle, so the energy of a read does not depend on the clock period.
 
-The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit @RUN@ (@RUNDATE@), called "the CI run" below.
+The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit 3660e3a (2026-12-26), called "the CI run" below, except where a figure names the clean-clone run of commit 839a39a, which carries the model's final history and the final offset tolerance. The circuits of the two commits are the same.
 
 ## Block diagram
 
@@ -57,30 +57,53 @@ A, CS, WE and D are held in latches that are transparent only while CLK is low a
 |---|---|---|---|---|
 | Clock period | 10 | | ns | every bench runs at 10 ns |
 | Clock high | 2.0 | | ns | control runs at every corner (2 ns high phase) |
-| Setup of A, CS, WE | 0.07 | | ns | setup_hold runs, worst @SETUP_A@ ns (@SETUP_A_AT@) |
-| Hold of A, CS, WE | 0.07 | | ns | setup_hold runs, worst @HOLD_A@ ns (@HOLD_A_AT@) |
-| Setup of D | 0.03 | | ns | setup_hold runs, worst @SETUP_D@ ns (@SETUP_D_AT@) |
-| Hold of D | 0.15 | | ns | setup_hold runs, worst @HOLD_D@ ns (@HOLD_D_AT@) |
+| Setup of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.051 ns (ss) |
+| Hold of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.055 ns (ss and sf) |
+| Setup of D | 0.03 | | ns | setup_hold, worst 0.010 ns (fs) |
+| Hold of D | 0.15 | | ns | setup_hold, worst 0.125 ns (ss) |
 | Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.45 ns, extracted |
 | Read access, ss (1.08 V, -40 and 105 C) | | 3.9 | ns | access runs 3.89 ns, extracted |
 
 The setup and hold limits of the first column are the datasheet's own: the model checks them, the controller's flow takes them as output delays, and CI holds the setup_hold runs of every corner to them. Times count between the 50 % points of the source edges. A negative measured setup means that the pin may still change that long after the edge. A user's flip-flops that share CLK must hold A, CS and WE for at least 0.07 ns and D for at least 0.15 ns after the edge, with margin for the clock skew between them and the macro.
 
-Setup and hold at each corner (setup_hold runs of the CI run, searches of 8 halvings in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search):
+Setup and hold at each corner (`signoff sim` runs of the setup_hold bench on the circuit of the CI run, searches of 8 halvings in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search):
 
-@SETUP_HOLD_TABLE@
+| Corner | A setup | A hold | D setup | D hold |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.027 | 0.047 | -0.008 | 0.086 |
+| ss, 1.08 V, -40 C | 0.051 | 0.055 | 0.004 | 0.125 |
+| ff, 1.32 V, 105 C | 0.010 | 0.039 | -0.014 | 0.070 |
+| sf, 1.08 V, -40 C | 0.021 | 0.055 | -0.020 | 0.117 |
+| fs, 1.08 V, 105 C | 0.045 | 0.047 | 0.010 | 0.094 |
+| datasheet, every corner | 0.07 | 0.07 | 0.03 | 0.15 |
 
 ## Read access
 
 Clock edge to the far Q at 50 %, the far row and the far column, worst of a read from the disabled state, after a read of the other data and after a write of the opposite data into another word (access runs of the CI run, extracted column). A read whose Q is wrong at the end of its cycle counts as a misread and takes the whole cycle; there was none.
 
-@ACCESS_TABLE@
+| Corner | Extracted column, ns | Excursion, mV |
+|---|---|---|
+| ss, 1.08 V, -40 C | 3.89 | 159.5 |
+| ss, 1.08 V, 105 C | 3.89 | 157.2 |
+| tt, 1.2 V, 27 C | 2.45 | 141.0 |
+| ff, 1.32 V, 105 C | 1.91 | 143.4 |
+| sf, 1.08 V, -40 C | 3.10 | 89.6 |
+| fs, 1.08 V, 105 C | 3.14 | 167.7 |
 
 The ss figure misses the 3.5 ns of the specification. At ss, -40 C the latch comparator spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
 
 The read sequence at the three main corners, from the slowest read of the access runs of the CI run:
 
-@SEQUENCE_TABLE@
+| ns from the clock edge | tt | ss, -40 C | ff |
+|---|---|---|---|
+| SE at 50 % | 0.60 | 0.91 | 0.45 |
+| Precharge release (PRE_N at 50 %) | 0.74 | 1.14 | 0.56 |
+| Word line of the read row at 50 % | 1.28 | 1.86 | 1.04 |
+| SAE at 50 % | 1.75 | 2.79 | 1.30 |
+| Q at 50 % | 2.45 | 3.89 | 1.91 |
+| Precharge back (PRE_N at 50 %) | 2.03 | 3.26 | 1.51 |
+| Word line falling through 50 % | 2.28 | 3.63 | 1.70 |
+| SE falling through 50 % | 2.73 | 4.39 | 2.02 |
 
 ![Read at ss](read_waveform.png)
 
@@ -90,9 +113,9 @@ The read sequence at the three main corners, from the slowest read of the access
 
 | Figure | Value | Run |
 |---|---|---|
-| Energy of a 16-bit read, tt | @ENERGY@ pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
-| Energy of a 16-bit read, tt, from the model's block runs | @MODEL_ENERGY_TT@ pJ | model run at tt of the CI run |
-| Standby supply current, ff, IBN off, clock stopped | @STANDBY@ uA | standby run of the CI run, extracted column |
+| Energy of a 16-bit read, tt | 29.0 pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
+| Energy of a 16-bit read, tt, from the model's block runs | 31.2 pJ | model run at tt of the clean-clone run of 839a39a |
+| Standby supply current, ff, IBN off, clock stopped | 21.3 uA | standby run of the CI run, extracted column |
 
 The read energy misses the 15 pJ of the specification. A one-column deck with a supply for each block puts 0.94 pJ a read in each sense stage, about 15 pJ for sixteen, with 4.1 pJ in the control block and its enable drivers (design notes).
 
@@ -100,11 +123,11 @@ The read energy misses the 15 pJ of the specification. A one-column deck with a 
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side | @PM_MIN@ to @PM_MAX@ deg | loop runs of the CI run |
-| Bitline excursion from the clamp level during a read | @EXC_MIN@ to @EXC_MAX@ mV, extracted | access runs of the CI run |
-| Input-referred offset, ss, -40 C, 30 samples | @OFFSET@ | offset runs of the CI run |
-| Read static noise margin, mean minus 3 sigma | @SNM@ | snm runs of the CI run, 30 samples a corner |
-| Write margin, mean minus 3 sigma | @WM@ | wm runs of the CI run, 30 samples a corner |
+| Clamp loop phase margin, worse side | 53.7 to 82.9 deg | loop runs of the CI run |
+| Bitline excursion from the clamp level during a read | 89.6 to 167.7 mV, extracted | access runs of the CI run |
+| Input-referred offset, ss, -40 C, 30 samples | mean -5.8 %, mean and 3 sigma -35.4 to +23.9 % of the cell current (at reltol 3e-4) | offset runs of the clean-clone run of 839a39a |
+| Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
+| Write margin, mean minus 3 sigma | 143.81 mV worst (sf, 3sigma of 30 samples), at least 100 mV | wm runs of the CI run, 30 samples a corner |
 
 The excursion misses the 60 mV of the specification at every corner; the worst falls just after the word line rises, while the amplifiers slew the large feed gates (design notes).
 
@@ -114,7 +137,7 @@ The excursion misses the 60 mV of the specification at every corner; the worst f
 
 ## Function
 
-The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the CI run).
+The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the CI run, at reltol 3e-4). The final decks run the corners other than tt at 5e-4; `signoff sim` runs of them read 1024 of 1024 at ss, sf and fs.
 
 ## Timed model
 
@@ -129,9 +152,15 @@ The macro writes a checkerboard and its complement into every word and reads eac
 | `+t_setup_d_ns`, `+t_hold_d_ns` | setup and hold of D | 0.03, 0.15 |
 | `+t_clk_high_ns`, `+t_cycle_ns` | clock high time and period | 2.0, 10.0 |
 
-The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the CI run):
+The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the clean-clone run of commit 839a39a, which has the model's final history):
 
-@MODEL_TABLE@
+| Corner | Model access, ns | Transistors, ns | Error, % | CLK to SAE, ns | SAE to decision, ns | Decision to Q, ns | Model energy, pJ |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 2.402 | 2.440 | -1.6 | 1.75 | 0.53 | 0.12 | 31.2 |
+| ss, 1.08 V, -40 C | 3.789 | 3.887 | -2.5 | 2.77 | 0.64 | 0.38 | 31.5 |
+| ff, 1.32 V, 105 C | 1.737 | 1.725 | +0.7 | 1.31 | 0.52 | -0.10 | 33.9 |
+| sf, 1.08 V, -40 C | 3.052 | 3.066 | -0.5 | 2.27 | 0.53 | 0.26 | 29.6 |
+| fs, 1.08 V, 105 C | 3.059 | 3.141 | -2.6 | 2.22 | 0.61 | 0.22 | 27.9 |
 
 ## Layout and area
 
@@ -141,8 +170,8 @@ The column slice is 8.0 um wide and 203 um tall, 1,620 um2 (column.toml run of t
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges (README). The drawn column read 5 of 5 at every crossing with the current circuit, and the loop, read SNM and write margin held their rows there.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V and 105 C, ff at 1.32 V and -40 C, ss devices with best-case passives and ff devices with worst-case passives, beside the ss and fs corners themselves. The drawn column read 5 of 5 at every crossing, with excursions of 107 to 157 mV, the clamp loop kept at least 50.9 degrees of phase margin, and the bitcell without mismatch kept at least 196 mV of read SNM and 251 mV of write margin (README, Crossings).
 
 ## Curves
 
-The PNGs come from `make curves`, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. Each script names the run that it plots.
+The PNGs come from one run of `make curves` on 2026-12-26, outside CI, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. The circuits and the access deck's timing were those of the CI run. The read waveform is the access bench's fourth read at ss, -40 C (zeros after a write of ones into another word, 3.87 ns), the access curves take the worst read at each point (3.89, 2.95 and 2.40 ns at 1.08, 1.2 and 1.32 V, and 3.89, 3.88 and 3.89 ns at -40, 27 and 105 C), and the butterflies and write sweeps have no mismatch.

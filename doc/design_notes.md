@@ -12,8 +12,11 @@ run with ngspice at the named corner; they are not CI runs.
 **The latch decision came after Q at ff.** The model's column run first took
 the latch decision where its inputs were half the supply apart. At ff the
 output stage had switched Q before that, and the decision-to-Q figure read
--0.21 ns (model run at ff). Fix: the decision is taken where the inputs are a
-quarter of the supply apart, which comes before Q at every corner.
+-0.21 ns (model run at ff). The decision is now taken where the inputs are a
+quarter of the supply apart, which comes before Q at tt, ss, sf and fs. Not
+fixed at ff: Q still crosses 0.10 ns before that point there, so the
+decision-to-Q segment reads negative at ff. The model's access is the sum of
+the segments, CLK to Q, and does not depend on where the decision is taken.
 
 **A misread voided the model bench.** With the planted SAE-driver fault the
 transistor read never crossed, and the bench stopped on the failed measure
@@ -44,7 +47,22 @@ address; all three wrong copies then failed.
 clock count the controller's clock-tree delay as free hold margin on A and D.
 Fix: the flow's constraints take the port budgets from the mean clock arrival
 at the registers (the procedures installed beside signoff), so the 0.125 ns
-data hold is met on real paths (0.114 ns of slack at the fast corner).
+data hold is met on real paths (0.099 ns of slack at the fast corner against
+the datasheet's 0.15 ns).
+
+**CI past its 60 minutes.** The model bench (five runs, each with a whole-macro
+read), the setup and hold rows, the flow and two more faults took the
+clean-clone CI from 57.8 minutes to 73.9 minutes (run of 3660e3a, with other
+work on the machine). In the run of 839a39a, on an otherwise idle machine,
+signoff started three of the five macro runs about 30 minutes in and the last
+two about 45 minutes in, after the other benches, and those decks were still
+running 70 minutes in. The macro's part decks with the extracted column cost
+about 920 to 1,050 s of CPU each. Three cuts were kept (control on KLU, offset at reltol 3e-4, the
+macro's non-typical corners at 5e-4) and two were measured and dropped
+(the macro at ngspice's default reltol stopped with 'timestep too small' on
+CLK at ss, sf and fs; the access decks at 3e-4 cost the same CPU and read
+34 ps more). Not fixed: the next steps are to start the macro runs first and
+to cut the macro's CPU a part, and the item is listed in signoff/pending.
 
 ## Second cut
 
