@@ -255,4 +255,4 @@ written; where its figures are used, the outcome says so.
        flow's hold slack. Outcome: the worst measured figures are
        0.051 ns of address setup, 0.055 ns of address hold, 0.010 ns of data setup and 0.125 ns of data hold (setup_hold runs through signoff sim at each corner, on the circuit of both CI runs) against the datasheet's 0.07, 0.07, 0.03 and
        0.15 ns; the controller's worst hold slack is 0.099 ns at
-       the fast corner, on D (flow run of 839a39a).
+       the fast corner, on CS (flow run of 839a39a).

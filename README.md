@@ -116,7 +116,7 @@ The model's energy is 2.2 pJ (8 %) above the macro bench's 29.0 pJ at tt. The fr
 | Setup and hold slack, fast corner | 5.405 ns, 0.099 ns |
 | Cells | 266 standard cells, 3,790 um2, 31 flip-flops, on a 20,019 um2 die |
 
-The figures are the bist and flow runs of the clean-clone run of 839a39a; the cell count comes from a flow run of the same script outside CI. The worst hold path is D against its 0.15 ns hold at the fast corner.
+The figures are the bist and flow runs of the clean-clone run of 839a39a; the cell count comes from a flow run of the same script outside CI. The worst hold path at the fast corner is CS against its 0.07 ns hold (flow run of 839a39a).
 
 ## Pins
 

@@ -46,9 +46,9 @@ address; all three wrong copies then failed.
 **Hold margin from the clock tree.** Output delays written against the ideal
 clock count the controller's clock-tree delay as free hold margin on A and D.
 Fix: the flow's constraints take the port budgets from the mean clock arrival
-at the registers (the procedures installed beside signoff), so the 0.125 ns
-data hold is met on real paths (0.099 ns of slack at the fast corner against
-the datasheet's 0.15 ns).
+at the registers (the procedures installed beside signoff), so the datasheet's
+holds are met on real paths (worst 0.099 ns of slack at the fast corner, on CS
+against the datasheet's 0.07 ns).
 
 **CI past its 60 minutes.** The model bench (five runs, each with a whole-macro
 read), the setup and hold rows, the flow and two more faults took the
