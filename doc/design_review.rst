@@ -9,9 +9,9 @@ failing case, its severity, what the design does about it now, and the test or
 run that covers it with its outcome. Every outcome comes from the whole run of
 ``.ci/run`` on a clean clone of commit 3660e3a (called the CI run below), with
 the drawn column extracted in the access, macro, standby and model benches,
-unless it names another run. The clean-clone run of the last commit, 839a39a,
-had not finished its macro and setup and hold runs when this table was
-written; where its figures are used, the outcome says so.
+unless it names another run. Where a figure comes from the clean-clone run of
+839a39a, which has the model's final history and ended SIGNOFF OPEN as well,
+the outcome says so.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ written; where its figures are used, the outcome says so.
        limit; the circuit faults run on the loop bench and on the model bench
        at tt; the model compares on one read cycle after its history.
      - the clean-clone CI time and the core-minute table in the README.
-       Outcome: the clean-clone CI run of 3660e3a took 73.9 minutes and 480 core-minutes of user time, with other work on the machine; the run of 839a39a, on an otherwise idle machine, had its last macro runs still going after 70 minutes when this table was written, so the 60 minutes of the plan are missed (listed as ci_time).
+       Outcome: the clean-clone CI run of 3660e3a took 73.9 minutes and 480 core-minutes of user time, with other work on the machine; the run of 839a39a, on an otherwise idle machine, took 84.9 minutes and 628 core-minutes, so the 60 minutes of the plan are missed (listed as ci_time).
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.

@@ -26,7 +26,7 @@ Four binding rows are missed, each listed in `signoff/pending` with its figure a
 
 From the whole run of `.ci/run` on a clean clone of commit 3660e3a (2026-12-26, eight threads, with an empty HOME and `../shared` beside it), the `spec/table.md` of each configuration as written. Both ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
 
-The last commit differs from 3660e3a in the model bench's history (now that of the access bench's slowest read at ss), the setup and hold rows and the datasheet's setup and hold in the model and the flow, and the integration tolerance of the offset decks and of the macro decks at the corners other than tt (Run time). Its own clean-clone run (commit 839a39a) had finished every bench but the last macro runs and the setup and hold runs when this was written; the figures below that come from it say so. It gave: model_access at most 2.6 % (fs) and the model's typical access 2.40 ns, the same bist and flow figures except a hold slack of 0.099 ns at the fast corner, an offset at ss, -40 C of mean -5.8 % with mean and 3 sigma from -35.4 to +23.9 %, and the same access, excursion, loop, standby and control figures as the table. Its macro, setup and hold and fault results are not known here; the setup and hold figures below come from `signoff sim` runs on the same circuit, and the macro's bits at 5e-4 from `signoff sim` runs at ss, sf and fs.
+The last commit differs from 3660e3a in the model bench's history (now that of the access bench's slowest read at ss), the setup and hold rows and the datasheet's setup and hold in the model and the flow, and the integration tolerance of the offset decks and of the macro decks at the corners other than tt (Run time). Its own clean-clone run (commit 839a39a) also ended SIGNOFF OPEN for both configurations, with the same four faults caught; the figures below that come from it say so. It gave: model_access at most 2.6 % (fs) and the model's typical access 2.40 ns, the same bist and flow figures except a hold slack of 0.099 ns at the fast corner, an offset at ss, -40 C of mean -5.8 % with mean and 3 sigma from -35.4 to +23.9 %, and the same access, excursion, loop, standby and control figures as the table. Its macro read 1024 of 1024 bits at all five corners (the corners other than tt at reltol 5e-4) with 29.0 pJ at tt, and its setup and hold runs met the four rows of our own with the figures below, which `signoff sim` runs on the same circuit had given first.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -214,7 +214,7 @@ The model, the controller and its flow, the setup and hold rows and two more fau
 | macro decks at reltol 5e-4 at the four corners other than tt, whose energy no row judges; tt stays at 3e-4 | one part deck at tt (words 0 to 3): 1,069 s of CPU at 2e-4, 920 s at 3e-4, 792 s at 5e-4 and 665 s at ngspice's default of 1e-3 | read energy of that part 28.78, 29.00, 29.54 and 30.66 pJ; at 5e-4 all four parts read 1024 of 1024 bits at ss, sf and fs (signoff sim runs), while 1e-3 stopped with 'timestep too small' on CLK at ss, sf and fs |
 | access decks at reltol 3e-4 (not taken) | 733 s against 729 s of CPU at ss, -40 C | access 3.924 ns against 3.890 ns, so the access decks stay at 2e-4 |
 
-The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of user time on eight cores, with other work on the machine. The run of commit 839a39a, with these cuts and the machine otherwise idle, still had two of its five macro runs going after 70 minutes when this was written: signoff started them 45 minutes into the run, after the other benches, and each part deck needs about 1,000 s of CPU. Both are past the 60 minutes that the project allows itself and within the hard limit of 120; the item is listed in `signoff/pending` as ci_time. The table gives the cost of each bench.
+The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of user time on eight cores, with other work on the machine. The run of commit 839a39a, with these cuts and the machine otherwise idle, took 84.9 minutes and 628 core-minutes: signoff started the last two of its five macro runs 45 minutes into the run, after the other benches, and each part deck needs about 1,000 s of CPU. Both are past the 60 minutes that the project allows itself and within the hard limit of 120; the item is listed in `signoff/pending` as ci_time. The table gives the cost of each bench.
 
 | Bench | Runs | CPU a run, measured outside CI | Core-minutes |
 |---|---|---|---|

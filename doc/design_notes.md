@@ -55,8 +55,8 @@ read), the setup and hold rows, the flow and two more faults took the
 clean-clone CI from 57.8 minutes to 73.9 minutes (run of 3660e3a, with other
 work on the machine). In the run of 839a39a, on an otherwise idle machine,
 signoff started three of the five macro runs about 30 minutes in and the last
-two about 45 minutes in, after the other benches, and those decks were still
-running 70 minutes in. The macro's part decks with the extracted column cost
+two about 45 minutes in, after the other benches, and the run took 84.9
+minutes and 628 core-minutes. The macro's part decks with the extracted column cost
 about 920 to 1,050 s of CPU each. Three cuts were kept (control on KLU, offset at reltol 3e-4, the
 macro's non-typical corners at 5e-4) and two were measured and dropped
 (the macro at ngspice's default reltol stopped with 'timestep too small' on
