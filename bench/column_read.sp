@@ -58,12 +58,18 @@ CL_WL15 WL15 0 30f
 
 .control
 set num_threads=1
-save v(clk) v(q) v(vclamp) v(bl) v(blb)
+save v(clk) v(q) v(vclamp) v(bl) v(blb) v(se) v(pre_n) v(sae) v(wl13) v(wl14) v(wl15)
 tran 10p $&tstop 0 0.1n
 
 * data of each read against the written word, and the worst excursion of
 * either bitline from the clamp level over its cycle
 let dev = 1000*(abs(v(bl) - v(vclamp)) + abs(v(blb) - v(vclamp)) + abs(abs(v(bl) - v(vclamp)) - abs(v(blb) - v(vclamp))))/2
+* the higher and the lower of the two lines against the clamp level
+let dev_bl = 1000*(v(bl) - v(vclamp))
+let dev_blb = 1000*(v(blb) - v(vclamp))
+let dev_high = (dev_bl + dev_blb + abs(dev_bl - dev_blb))/2
+let dev_low = (dev_bl + dev_blb - abs(dev_bl - dev_blb))/2
+let wl_sel = v(wl13) + v(wl14) + v(wl15)
 let bits_correct = 0
 let bl_excursion_mv = 0
 let k = 1
@@ -78,6 +84,45 @@ while k le nreads
   meas tran exc_cycle max dev from=$&t0 to=$&t1
   if exc_cycle gt bl_excursion_mv
     let bl_excursion_mv = exc_cycle
+  end
+
+  * windows of the read, each edge at 50 %: CLK to SE, SE to the release,
+  * release to the word line, word line to SAE, SAE to the precharge closing,
+  * closing to SE falling, SE falling to the end of the cycle
+  meas tran t_se when v(se)=$&vhalf rise=1 td=$&t0
+  meas tran t_release when v(pre_n)=$&vhalf rise=1 td=$&t0
+  meas tran t_wl when wl_sel=$&vhalf rise=1 td=$&t0
+  meas tran t_sae when v(sae)=$&vhalf rise=1 td=$&t0
+  meas tran t_hold when v(pre_n)=$&vhalf fall=1 td=$&t_release
+  meas tran t_se_fall when v(se)=$&vhalf fall=1 td=$&t_se
+  let edge1 = t0
+  let edge2 = t_se
+  let edge3 = t_release
+  let edge4 = t_wl
+  let edge5 = t_sae
+  let edge6 = t_hold
+  let edge7 = t_se_fall
+  let edge8 = t1
+  let ns_se = 1e9*(t_se - t0)
+  let ns_release = 1e9*(t_release - t0)
+  let ns_wl = 1e9*(t_wl - t0)
+  let ns_sae = 1e9*(t_sae - t0)
+  let ns_hold = 1e9*(t_hold - t0)
+  let ns_se_fall = 1e9*(t_se_fall - t0)
+  echo "read $&k edges from CLK, ns: SE $&ns_se, release $&ns_release, word line $&ns_wl, SAE $&ns_sae, hold $&ns_hold, SE fall $&ns_se_fall"
+  let w = 1
+  while w le 7
+    let wn = w + 1
+    let w_from = edge$&w
+    let w_to = edge$&wn
+    * an edge out of order leaves its window 10 ps long, so it still reads
+    if w_to lt w_from + 10p
+      let w_to = w_from + 10p
+    end
+    meas tran win_high max dev_high from=$&w_from to=$&w_to
+    meas tran win_low min dev_low from=$&w_from to=$&w_to
+    echo "read $&k window W$&w: $&win_low to $&win_high mV"
+    let w = w + 1
   end
   echo "read $&k: q_end $&q_end expected $&expect, excursion $&exc_cycle mV"
   let k = k + 1
