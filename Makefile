@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 # scripting takes Python.
 layout: build/layout/column.gds build/layout/column.png
 
-build/layout/column.gds: layout/column.tcl
+build/layout/column.gds: layout/column.tcl xschem/sense_stage.sch
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl < /dev/null
 	@test -s $@
 

@@ -124,7 +124,7 @@ rd15 DODD_S D15 1k
 * circuit
 xcontrol CLK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS control
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD VSS control
 xdecoder AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + WL14 WL15 VBWP VBN VDD VSS row_decoder
 
@@ -134,12 +134,15 @@ xdecoder AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 
 ivbn VDD VBN 10u
 vclamp VCL_SRC 0 pwl(0 0 1n {vdd-0.25})
 rclamp VCL_SRC VCLAMP 100
-xbias VBN VBP VBC VBWP VCLAMP VDD VSS bias
+xbias VBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD VSS bias
 
 xlse SE VSS enable_load
 xlsen SE_N VSS enable_load
 xlpren PRE_N VSS enable_load
 xlpre PRE VSS enable_load
+* hold switches and their dummies of 16 columns on the precharge lines
+cpre_n PRE_N VSS 215f
+cpre PRE VSS 160f
 xlsae SAE VSS enable_load
 xlsaen SAE_N VSS enable_load
 xlwde WDE VSS enable_load

@@ -17,7 +17,7 @@ vclamp clamp_source 0 {vdd-0.25}
 rclamp clamp_source vclamp 100
 cclamp vclamp 0 5p
 ibn vdd vbn 10u
-xbias vbn vbp vbc vbwp vclamp vdd 0 bias
+xbias vbn vbp vbc vbwp vclamp 0 vdd vdd 0 bias
 
 * enables, sensing on
 vse se_source 0 {vdd}

@@ -23,7 +23,7 @@ RCL VCL_SRC VCLAMP 100
 * columns, so its current is counted once, in the front run.
 VBIAS VBIAS 0 {vdd}
 IIBN VBIAS VBN 10u
-xbias VBN VBP VBC VBWP VCLAMP VBIAS 0 bias
+xbias VBN VBP VBC VBWP VCLAMP 0 VBIAS VBIAS 0 bias
 
 xcol BL BLB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N PRE WDE DL SE SE_N SAE VCLAMP VBN VBP VBC Q VDD 0 column

@@ -43,10 +43,10 @@ RA3 HIGH_SRC A3 1k
 
 xcontrol CLK CS WE A0 A1 A2 A3 D D D D D D D D D D D D D D D D
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD 0 control
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD 0 control
 xdecoder AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + WL14 WL15 VBWP VBN VDD 0 row_decoder
-xbias VBN VBP VBC VBWP VCLAMP VDD 0 bias
+xbias VBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD 0 bias
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
 IIBN VDD IBN 10u
-XBIAS IBN VBP VBC VBWP VCLAMP VDD 0 bias
+XBIAS IBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD 0 bias
 
 * one read of word 15, CLK rising at 2 ns
 VCLK CLK_SRC 0 pwl(0 0 2n 0 2.05n {vdd})
@@ -56,7 +56,7 @@ XCONTROL CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD 0 control
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD 0 control
 XDECODER AL0 AL1 AL2 AL3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBWP IBN VDD 0 row_decoder
 
@@ -131,8 +131,8 @@ CINB INB 0 1f
 * gate and wire estimates of the other 15 columns on each line
 CL_SE SE 0 215f
 CL_SE_N SE_N 0 680f
-CL_PRE_N PRE_N 0 35f
-CL_PRE PRE 0 30f
+CL_PRE_N PRE_N 0 235f
+CL_PRE PRE 0 180f
 CL_SAE SAE 0 125f
 CL_WDE WDE 0 60f
 CL_WL15 WL15 0 30f

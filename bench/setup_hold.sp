@@ -51,7 +51,7 @@ XCONTROL CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD 0 control
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD 0 control
 XDECODER AL0 AL1 AL2 AL3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBWP VBN VDD 0 row_decoder
 
@@ -59,13 +59,13 @@ XDECODER AL0 AL1 AL2 AL3 WLEN
 IVBN VDD VBN 10u
 VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
-XBIAS VBN VBP VBC VBWP VCLAMP VDD 0 bias
+XBIAS VBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD 0 bias
 
 * enable and word-line loads, as in the macro
 CL_SE SE 0 230f
 CL_SE_N SE_N 0 725f
-CL_PRE_N PRE_N 0 38f
-CL_PRE PRE 0 32f
+CL_PRE_N PRE_N 0 253f
+CL_PRE PRE 0 192f
 CL_SAE SAE 0 133f
 CL_SAE_N SAE_N 0 133f
 CL_WDE WDE 0 64f

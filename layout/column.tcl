@@ -5,6 +5,7 @@ drc off
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists out]} { set out $root/build/layout }
 file mkdir $out
+file delete $out/column.gds
 
 cellname create column
 load column
@@ -428,44 +429,63 @@ proc row {kind devices} {
     return $y
 }
 
-# MIM capacitor of the given side with its bottom plate at y, and the top
-# plate brought up to a Metal5 island over it. Via4 may not touch the bottom
-# plate under the MIM (MIM.i), so the plate gets a strip below for its vias.
-# Returns the via points of both nets for their trunks.
-proc mim {size y top bottom} {
+# MIM capacitor of the given width (across the slice) and height with its
+# bottom plate at y, and the top plate brought up to a Metal5 island over it.
+# Via4 may not touch the bottom plate under the MIM (MIM.i), so the plate gets
+# a strip below for its vias. Returns the via points of both nets for their
+# trunks.
+proc mim {width height y top bottom} {
     global cx
-    set edge [expr {$size / 2 + 0.6}]
-    set island [expr {$y + $size + 1.8}]
-    add m5 [expr {$cx - $edge}] [expr {$y - 1.0}] [expr {$cx + $edge}] [expr {$y + $size + 1.2}]
-    add mimcap [expr {$cx - $size / 2}] [expr {$y + 0.6}] [expr {$cx + $size / 2}] [expr {$y + $size + 0.6}]
-    add mimcc [expr {$cx - $size / 2 + 0.4}] [expr {$y + 1.0}] [expr {$cx + $size / 2 - 0.4}] [expr {$y + $size + 0.2}]
-    add m6 [expr {$cx - $size / 2 + 0.2}] [expr {$y + 0.8}] [expr {$cx + $size / 2 - 0.2}] [expr {$y + $size + 0.4}]
+    set width [expr {double($width)}]
+    set height [expr {double($height)}]
+    set edge [expr {$width / 2 + 0.6}]
+    if {$edge > $cx - 0.15} { error "MIM of $width um does not fit the pitch with its Metal5 frame" }
+    set island [expr {$y + $height + 1.8}]
+    add m5 [expr {$cx - $edge}] [expr {$y - 1.0}] [expr {$cx + $edge}] [expr {$y + $height + 1.2}]
+    add mimcap [expr {$cx - $width / 2}] [expr {$y + 0.6}] [expr {$cx + $width / 2}] [expr {$y + $height + 0.6}]
+    add mimcc [expr {$cx - $width / 2 + 0.4}] [expr {$y + 1.0}] [expr {$cx + $width / 2 - 0.4}] [expr {$y + $height + 0.2}]
+    add m6 [expr {$cx - $width / 2 + 0.2}] [expr {$y + 0.8}] [expr {$cx + $width / 2 - 0.2}] [expr {$y + $height + 0.4}]
     add m5 [expr {$cx - 3.2}] $island [expr {$cx + 3.2}] [expr {$island + 2.0}]
     add via5 [expr {$cx - 0.5}] [expr {$island + 0.5}] [expr {$cx + 0.5}] [expr {$island + 1.5}]
-    add m6 [expr {$cx - 1.0}] [expr {$y + $size}] [expr {$cx + 1.0}] [expr {$island + 2.0}]
+    add m6 [expr {$cx - 1.0}] [expr {$y + $height}] [expr {$cx + 1.0}] [expr {$island + 2.0}]
     return [list $top [expr {$island + 1.0}] via4 $bottom [expr {$y - 0.5}] via4]
 }
 
 # device sizes, w and l in um, from the sense_stage and sense_latch schematics
-# (the B side of the sense stage has the sizes of the A side)
+# (the B side of the sense stage has the sizes of the A side, and CC is read
+# from the schematic below)
 set sizes {
     MF {16 0.26}  MM {16 0.26}  MC {8 0.13}  M3 {4 0.13}  M4 {4 0.13}
-    M1 {2 0.5}  M2 {2 0.5}  MTS {2 0.13}  MT {12 1}  MBS {0.3 0.13}  MB {8 2}
-    MPN {1 0.13}  MXN {1 0.13}  MPP {1 0.13}  MXP {1 0.13}  MCS {2 0.13}
-    MCP {0.3 0.13}  MSW {6 0.13}  MSL {6 0.13}  MIP {0.6 0.13}  MIN {0.3 0.13}
-    RZ {0.5 12}  CC {6.5 6.5}
+    M1 {2 0.5}  M2 {2 0.5}  MTS {2 0.13}  MT {12 1}  MBS {1 0.13}  MB {8 2}
+    MPN {4 0.13}  MXN {4 0.13}  MPP {4 0.13}  MXP {4 0.13}  MCS {2 0.13}
+    MCP {0.3 0.13}  MSW {16 0.13}  MSL {6 0.13}  MIP {6 0.13}  MIN {3 0.13}
+    MSP {3 0.13}  MSN {1.5 0.13}  MKP {3 0.13}  MKN {1.5 0.13}
+    MRPA {3 0.13}  MRPB {3 0.13}  MRNA {1 0.13}  MRNB {1 0.13}
+    MBV {1.5 0.13}  MTV {0.5 0.13}
+    RZ {0.5 12}
     MI1P {2 0.13}  MI1N {1 0.13}  MRP1 {2 0.13}  MRN1 {1 0.13}
     MHP1 {1 0.13}  MHN1 {2 0.13}  MEP {1.2 0.13}  MEN {0.6 0.13}
     MRS1 {0.6 0.13}  MNA {1.5 0.4}  MPA {1 0.26}  MPH {2 0.13}  MO1P {2 0.13}
     MO1N {1 0.13}  MDP {2 0.13}  MDN {1 0.13}  MK1P {0.3 0.13}
     MK1N {0.3 0.13}  MOP {2.4 0.13}  MON {1.2 0.13}
+    M6 {6 0.13}  M8 {3 0.13}
 }
+
+# The Miller capacitors are drawn as the schematic gives them, w across the
+# slice and l along it, which is how Magic extracts a cap_cmim.
+set file [open $root/xschem/sense_stage.sch]
+set text [read $file]
+close $file
+if {![regexp {name=CC w=([0-9.]+)u l=([0-9.]+)u} $text -> width length]} {
+    error "no CC in xschem/sense_stage.sch"
+}
+dict set sizes CC [list $width $length]
 
 # finger width and length of a device drawn as count fingers
 proc finger {name {count 1}} {
     global sizes
     lassign [dict get $sizes $name] w l
-    return [list [expr {$w / $count}] $l]
+    return [list [expr {double($w) / $count}] $l]
 }
 
 # slice, from the bottom edge up: sense stage, latch, periphery, array
@@ -478,37 +498,60 @@ set tall [row n [list \
     [list n {*}[finger MT] {VSS VBN TDB}] \
     [list res {*}[finger RZ] {FG CN}] \
     [list res {*}[finger RZ] {FGB CNB}] {tie}]]
-set side [lindex [dict get $sizes CC] 0]
-set ends [mim $side [expr {$tall + 10.0}] CT CN]
-lappend ends {*}[mim $side [expr {$tall + $side + 17.0}] CTB CNB]
+lassign [dict get $sizes CC] width height
+set ends [mim $width $height [expr {$tall + 10.0}] CT CN]
+lappend ends {*}[mim $width $height [expr {$tall + $height + 17.0}] CTB CNB]
 
-# amplifier input pairs, interdigitated, and tail switches
-row n [list [list n {*}[finger M1 2] {X BL TN VCLAMP FG VCLAMP TN BL X}] [list n {*}[finger MTS] {TN SE TD}] {tie}]
-row n [list [list n {*}[finger M1 2] {XB BLB TNB VCLAMP FGB VCLAMP TNB BLB XB}] [list n {*}[finger MTS] {TNB SE TDB}] {tie}]
-
-# bleeds, bleed switches and parking switches
+# amplifier input pairs, interdigitated, tail switches and tail primers
 row n [list \
-    [list n {*}[finger MB] {VSS VBN BD}] \
-    [list n {*}[finger MB] {VSS VBN BDB}] {tie}]
+    [list n {*}[finger M1 2] {X BL TN VCLAMP FG VCLAMP TN BL X}] \
+    [list n {*}[finger MTS] {TN START TD}] \
+    [list n {*}[finger MTV] {TD PRIME VDD}] {tie}]
 row n [list \
-    [list n {*}[finger MBS] {BL SE BD}] \
-    [list n {*}[finger MBS] {BLB SE BDB}] \
-    [list n {*}[finger MPN] {FG SE_N VBP SE_N X}] \
-    [list n {*}[finger MPN] {FGB SE_N VBP SE_N XB}] \
-    [list n {*}[finger MIN] {SEL_N SE VSS}] {tie}]
+    [list n {*}[finger M1 2] {XB BLB TNB VCLAMP FGB VCLAMP TNB BLB XB}] \
+    [list n {*}[finger MTS] {TNB START TDB}] \
+    [list n {*}[finger MTV] {TDB PRIME VDD}] {tie}]
 
-# Miller switches, parking switches, loads and source switches
+# Miller switches
 row p [list \
     [list p {*}[finger MCS] {BL SE_N CT}] \
     [list p {*}[finger MCS] {BLB SE_N CTB}] \
     [list p {*}[finger MCP] {CT SE VCLAMP}] \
     [list p {*}[finger MCP] {CTB SE VCLAMP}] {tie}]
+
+# bleeds, bleed switches and bleed primers
+row n [list \
+    [list n {*}[finger MB] {VSS VBN BD}] \
+    [list n {*}[finger MB] {VSS VBN BDB}] {tie}]
+row n [list \
+    [list n {*}[finger MBS] {BL START BD}] \
+    [list n {*}[finger MBV] {BD PRIME VDD}] \
+    [list n {*}[finger MBV] {VDD PRIME BDB}] \
+    [list n {*}[finger MBS] {BDB START BLB}] {tie}]
+
+# local enables: START, PARK, PRIME and SEL_N
+row n [list \
+    [list n {*}[finger MSN] {PARK SE VSS SE_N START}] \
+    [list n {*}[finger MIN 2] {SEL_N START VSS START SEL_N}] \
+    [list n {*}[finger MRNA] {PRIME SE_N VSS SE PRIME}] {tie}]
+row p [list \
+    [list p {*}[finger MSP] {PARK SE VDD SE_N START}] \
+    [list p {*}[finger MIP 2] {SEL_N START VDD START SEL_N}] \
+    [list p {*}[finger MRPA] {VDD SE_N PRIME_S SE PRIME}] {tie}]
+
+# parking switches
+row n [list \
+    [list n {*}[finger MPN] {FG PARK VBP PARK X}] \
+    [list n {*}[finger MPN] {FGB PARK VBP PARK XB}] {tie}]
 row p [list \
     [list p {*}[finger MPP] {FG SE VBP SE X}] \
-    [list p {*}[finger MPP] {FGB SE VBP SE XB}] \
-    [list p {*}[finger MIP] {SEL_N SE VDD}] {tie}]
+    [list p {*}[finger MPP] {FGB SE VBP SE XB}] {tie}]
+
+# loads and source switches
 row p [list [list p {*}[finger M3] {X X LS X FG}] [list p {*}[finger M3] {FGB XB LS XB XB}] {tie}]
-row p [list [list p {*}[finger MSW 2] {VDD SE_N FS SE_N VDD SE_N FSB SE_N VDD SEL_N LS SEL_N VDD}] {tie}]
+row p [list \
+    [list p {*}[finger MSW 4] {VDD SE_N FS SE_N VDD SE_N FS SE_N VDD SE_N FSB SE_N VDD SE_N FSB SE_N VDD}] \
+    [list p {*}[finger MSL 2] {VDD SEL_N LS SEL_N VDD}] {tie}]
 
 # feed and mirror group: rows AABB, DDCC, CCDD, BBAA, each with a dummy at
 # both ends, so all four devices have their centroid at the middle of the
@@ -552,6 +595,14 @@ row p [list \
     [list p {*}[finger MDP] {DM IN VDD}] \
     [list p {*}[finger MOP] {Q QS VDD}] {tie}]
 
+# precharge hold switches and their dummies, on the precharge gates, under
+# the periphery so that their bitline and gate trunks stay short
+row p [list \
+    [list p {*}[finger M6 2] {VCLAMP PRE_N BL PRE_N VCLAMP}] \
+    [list p {*}[finger M6 2] {VCLAMP PRE_N BLB PRE_N VCLAMP}] \
+    [list p {*}[finger M8] {BL PRE BL}] \
+    [list p {*}[finger M8] {BLB PRE BLB}] {tie}]
+
 # periphery and array
 set junction [expr {$cursor + 0.1}]
 set y0 [expr {$cursor + 0.6}]
@@ -574,15 +625,18 @@ foreach x [list [expr {$cx - 1.96}] [expr {$cx + 1.96}]] {
     pad m3 $x $junction h
 }
 lappend ends BL $junction via3 BLB $junction via3 VCLAMP [expr {$ya + 0.22}] via3 \
+    PRE_N [expr {$ya - 0.4}] via3 PRE [expr {$ya - 0.9}] via3 \
     VDD [expr {$array_y - 0.65}] via3 VSS [expr {$ys + 0.3}] -
 
 # trunks, each from its lowest track to its highest, with the Metal4 to
-# Metal5 vias of the capacitor plates
+# Metal5 vias of the capacitor plates. SE_N has the x beside the right edge,
+# which the capacitor islands do not reach, so no plate net may move there.
 set trunk_x {
     VSS 0.55  TD 3.39  VBN 1.0  TDB 4.29  FG 1.45  CN 2.94
-    FGB 2.49  CNB 4.74  X 6.41  BL 2.04  VCLAMP 3.84  SE 2.94
-    XB 3.39  BLB 5.96  BD 4.29  BDB 4.74  VBP 4.29  SE_N 6.86
-    SEL_N 4.74  CT 5.19  CTB 1.0  VDD 7.31  LS 1.0  FS 2.94
+    FGB 2.49  CNB 4.74  X 6.41  BL 2.04  VCLAMP 3.84  SE 4.29
+    XB 3.39  BLB 5.96  BD 1.0  BDB 5.19  VBP 1.0  SE_N 7.76
+    SEL_N 4.74  CT 5.19  CTB 4.74  VDD 7.31  LS 1.0  FS 2.94
+    START 2.94  PRIME 6.86  PARK 1.0  PRE_N 2.94  PRE 4.74
     FSB 3.39  MD 1.0  MDB 4.29  IN 1.45  INB 1.0  HDR_N 3.39
     SAE 2.49  SAE_D 2.94  RST 4.29  SAE_N 4.74  SD1 5.19  SD2 6.41
     EN 4.74  DM 2.49  QS 4.29  Q 2.94
@@ -594,6 +648,7 @@ dict for {net ys_net} $channels {
         puts "trunk needed: $net [tcl::mathfunc::min {*}$ys_net] [tcl::mathfunc::max {*}$ys_net]"
     }
 }
+set spans {}
 dict for {net x} $trunk_x {
     set span {}
     dict for {key xs} $tracks {
@@ -608,7 +663,17 @@ dict for {net x} $trunk_x {
         lappend span $y
         if {$layer ne "-"} { via $layer $x $y }
     }
-    add m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$span] - 0.15}] [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$span] + 0.15}]
+    set low [tcl::mathfunc::min {*}$span]
+    set high [tcl::mathfunc::max {*}$span]
+    if {[dict exists $spans $x]} {
+        foreach {other other_low other_high} [dict get $spans $x] {
+            if {$other_low < $high + 0.6 && $low < $other_high + 0.6} {
+                puts "trunks overlap: $net and $other at x = $x"
+            }
+        }
+    }
+    dict lappend spans $x $net $low $high
+    add m4 [expr {$x - 0.1}] [expr {$low - 0.15}] [expr {$x + 0.1}] [expr {$high + 0.15}]
 }
 
 # tracks, rails across the whole slice

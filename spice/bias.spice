@@ -1,6 +1,6 @@
 * heath-clamp bias: IBN diode, VBP and VBC replicas, decoupling
 
-.subckt bias VBN VBP VBC VBWP VCLAMP VDD VSS
+.subckt bias VBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD VSS
 
 * IBN diode, 10 uA from the SoC
 XDIODE VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -14,6 +14,16 @@ XVBP_SW VBP_S VSS VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XVBP_F VBP_D VBP VBP_S VDD sg13_lv_pmos w=16u l=0.26u ng=4
 XVBP_C VBP VBC VBP_D VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XVBP_N VBP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
+
+* VBP restore: eight replicas, on for a few ns after each read
+* Parking the cell-side feed gates at the end of a read pulls VBP down by
+* about 0.09 V in the macro, which the lone replica takes several cycles to
+* undo. The sink is switched at its drain, so the pulse does not kick VBN.
+XRST_SW RST_S RESTORE_N VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8
+XRST_F RST_D VBP RST_S VDD sg13_lv_pmos w=128u l=0.26u ng=32
+XRST_C VBP VBC RST_D VDD sg13_lv_pmos w=64u l=0.13u ng=16
+XRST_NS VBP RESTORE RST_N VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XRST_N RST_N VBN VSS VSS sg13_lv_nmos w=64u l=2u ng=8
 
 * VBC: diode PMOS matched to the cascode, from VCLAMP, so a cascode at 30 uA,
 * between the bleed and the cell current, puts its source at the clamp level

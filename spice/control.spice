@@ -1,7 +1,7 @@
 * heath-clamp control
 .subckt control CLK CS WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD VSS
 
 * latch enables, open while CLK is low and no cycle runs
 * BUSY also covers tap 4, so no new cycle can start while the end of the last
@@ -58,11 +58,14 @@ xcycfast CYC_FAST CYC VDD VSS sg13g2_buf_2
 xprewrite PRE_WRITE_N CYC_FAST WE_Q VDD VSS sg13g2_nand2_1
 xpreread PRE_READ_N TAP0 TAP3_N VDD VSS sg13g2_nand2_1
 xpredrive PRE_DRIVE PRE_WRITE_N PRE_READ_N VDD VSS sg13g2_and2_2
-xpren PRE_N PRE_DRIVE VDD VSS sg13g2_inv_8
-xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_1
+xpren PRE_N PRE_DRIVE VDD VSS sg13g2_inv_16
+xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_2
 xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 
 * sense enable, reads only
+* SE ends at tap 3, once the comparator has resolved, and only after PRE_N
+* has fallen, so the precharge and its hold switches have the lines before the
+* feeds let go.
 * SE_N switches on the sources of the feeds and amplifier loads in every
 * column, about 45 fF a column, so two inv_16 drive it. SE, which starts the
 * tails and bleeds, is taken from SE_N itself, so the tails never pull on an
@@ -70,7 +73,8 @@ xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 * drained its bitline 0.38 V into that source at ss. SE follows two gates
 * later still, so the park switches can take back the kick that the rising
 * feed sources put on the parked gates. Two inv_8 share SE.
-xsendrive SE_N_DRIVE CYC WE_Q_N VDD VSS sg13g2_nand2_2
+xseallow SE_ALLOW WE_Q_N TAP3_N VDD VSS sg13g2_and2_1
+xsendrive SE_N_DRIVE CYC SE_ALLOW VDD VSS sg13g2_nand2_2
 xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_4
 xsena SE_N SE_N_BUF VDD VSS sg13g2_inv_16
 xsenb SE_N SE_N_BUF VDD VSS sg13g2_inv_16
@@ -114,8 +118,9 @@ xtap2 TAP2 STAGE2_J CYC_BUF VDD VSS sg13g2_and2_2
 * tap 3, precharge back on once the latch comparator has resolved
 xs3a STAGE3_A TAP2 CYC_BUF VDD VSS sg13g2_and2_1
 xs3b STAGE3_B STAGE3_A CYC_BUF VDD VSS sg13g2_and2_1
-xtap3 TAP3 STAGE3_B CYC_BUF VDD VSS sg13g2_and2_1
-xtap3n TAP3_N TAP3 VDD VSS sg13g2_inv_1
+xtap3n TAP3_N STAGE3_B CYC_BUF VDD VSS sg13g2_nand2_2
+xtap3 TAP3 TAP3_N VDD VSS sg13g2_inv_1
+
 
 * tap 3b, word-line enable off, after the precharge holds the lines
 xtap3b TAP3B TAP3 CYC_BUF VDD VSS sg13g2_and2_1
@@ -138,6 +143,28 @@ xsaeb SAE SAE_DRIVE_B VDD VSS sg13g2_inv_8
 xsaendrive SAE_N_DRIVE TAP2 WE_Q_N VDD VSS sg13g2_nand2_1
 xsaenbuf SAE_N_BUF SAE_N_DRIVE VDD VSS sg13g2_inv_2
 xsaen SAE_N SAE_N_BUF VDD VSS sg13g2_inv_8
+
+* VBP restore after each read
+* A pulse of six delay stages from the end of SE. Each stage is gated by
+* SE_OFF, so SE clears the whole chain within one delay cell and the pulse
+* never depends on the previous cycle.
+xrsoff SE_OFF SE_N_DRIVE VDD VSS sg13g2_buf_2
+xrsd1 RESTORE_DELAY1 SE_OFF VDD VSS sg13g2_dlygate4sd3_1
+xrs1 RESTORE_STAGE1 RESTORE_DELAY1 SE_OFF VDD VSS sg13g2_and2_1
+xrsd2 RESTORE_DELAY2 RESTORE_STAGE1 VDD VSS sg13g2_dlygate4sd3_1
+xrs2 RESTORE_STAGE2 RESTORE_DELAY2 SE_OFF VDD VSS sg13g2_and2_1
+xrsd3 RESTORE_DELAY3 RESTORE_STAGE2 VDD VSS sg13g2_dlygate4sd3_1
+xrs3 RESTORE_STAGE3 RESTORE_DELAY3 SE_OFF VDD VSS sg13g2_and2_1
+xrsd4 RESTORE_DELAY4 RESTORE_STAGE3 VDD VSS sg13g2_dlygate4sd3_1
+xrs4 RESTORE_STAGE4 RESTORE_DELAY4 SE_OFF VDD VSS sg13g2_and2_1
+xrsd5 RESTORE_DELAY5 RESTORE_STAGE4 VDD VSS sg13g2_dlygate4sd3_1
+xrs5 RESTORE_STAGE5 RESTORE_DELAY5 SE_OFF VDD VSS sg13g2_and2_1
+xrsd6 RESTORE_DELAY6 RESTORE_STAGE5 VDD VSS sg13g2_dlygate4sd3_1
+xrs6 RESTORE_STAGE6 RESTORE_DELAY6 SE_OFF VDD VSS sg13g2_and2_1
+xrestoredrive RESTORE_DRIVE_N RESTORE_STAGE6 SE_OFF VDD VSS sg13g2_nand2b_1
+xrestore RESTORE RESTORE_DRIVE_N VDD VSS sg13g2_inv_2
+xrestorebuf RESTORE_BUF RESTORE_DRIVE_N VDD VSS sg13g2_inv_2
+xrestoren RESTORE_N RESTORE_BUF VDD VSS sg13g2_inv_8
 
 * write driver enable
 * WDE waits for PRE_N itself and drops one delay cell after tap 4, and the cycle

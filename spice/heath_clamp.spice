@@ -9,13 +9,13 @@ XCONTROL CLK CS WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + AL0 AL1 AL2 AL3
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE VDD VSS control
++ WLEN PRE_N PRE SE SE_N SAE SAE_N WDE RESTORE RESTORE_N VDD VSS control
 
 XDECODER AL0 AL1 AL2 AL3 WLEN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VBWP IBN VDD VSS row_decoder
 
 * IBN is the diode's gate, VBN
-XBIAS IBN VBP VBC VBWP VCLAMP VDD VSS bias
+XBIAS IBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD VSS bias
 
 XCOL0 BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PRE_N PRE WDE DL0 SE SE_N SAE VCLAMP IBN VBP VBC Q0 VDD VSS column

@@ -1,11 +1,153 @@
 # Design notes
 
 Each failure met while building the macro, with its cause and its fix. The
-model, controller and flow come first, then the second cut (read order, sense
-stage, latch and word line), then the first cut. Figures from the one-column read deck were read
-off a development copy of the column bench (control block, decoder, bias and
-one column with its wire estimates, five reads after writes of opposite data)
-run with ngspice at the named corner; they are not CI runs.
+third cut (start and end of the read, VBP restore, word-line frontier) comes
+first, then the model, controller and flow, then the second cut (read order,
+sense stage, latch and word line), then the first cut. Figures of the third
+cut come from `signoff sim` runs of the one-column read (`column_read` of
+`signoff/column.toml`, five reads, each after a write of opposite data or a
+change of data), on the schematic column unless they say extracted, and from
+scratch copies of its deck with more nodes saved; they are not CI runs. Where
+a figure gives three values they are ss, tt and ff. Earlier figures of the
+one-column read deck were read off a development copy of the column bench
+(control block, decoder, bias and one column with its wire estimates) run
+with ngspice at the named corner.
+
+## Third cut
+
+**Every window of the read was over its budget.** The one-column read of the
+second cut, read 2, put the lines -87 to +65 mV off VCLAMP between SE and the
+release (ss), -137 mV on the word-line rise (tt) and -175 mV between SAE and
+the precharge closing (ff). The bench now prints the edge times and the low
+and high excursion of each of the seven windows of every read, so each change
+below was judged window by window.
+
+**The amplifier balanced at VBP made the word-line window worse.** Loads
+copied from the feed (16 um / 0.26 um at half the tail, tail built from two
+bleed devices) put the diode node within 1 to 4 mV of VBP and the bleed-only
+line within 2 mV of VCLAMP at every corner (loop bench), against +19 to
++78 mV before. The DC gain at balance stayed near 10, not 20: with FG only
+0.27 to 0.36 V below VCLAMP the VCLAMP-side input device works at the edge of
+saturation, and its output conductance equals the loads'. That gain needed a
+10 um square Miller capacitor for 60 degrees, and the larger capacitor slowed
+the loop's answer to the cell current, so the worst excursion went from
+92 / 138 / 176 mV to 124 / 171 / 202 mV. On the cell side the amplifier also
+runs out of swing, since FG must sit 140 to 190 mV below VBP there, and the
+cell line settled 7 to 40 mV below VCLAMP at DC. Not taken; the second cut's
+amplifier stays, with its DC error (the bleed-only line still drifts up to
++59 mV at ss after the release). Tails of 1 to 3 bleeds, pairs of 1.5 to
+4.5 um and Miller capacitors of 6.5 to 14 um square were tried, with the same
+result within 4 %.
+
+**Bleeds and tails started without priming pulled the held line down.** With
+the tails, bleeds and loads all started from SE_N, the bleed and tail drains
+started at 0 V, where the long devices sit in triode with a large gate
+capacitance on the drain side, and took their charge from the line and
+through the amplifier's source node: -244 to -268 mV before SE. Fix: a pulse
+from a NOR of SE_N and SE charges both drains from VDD between the two edges
+(1.5 um on the bleed drain, 0.5 um on the tail drain, since a larger tail
+device lifted the drain above its running level and made the dip deeper).
+
+**A three-stage local delay started the loops too late at ss.** With the slow
+SE_N edge at ss it was as slow as the control block's own path to SE, and
+the feeds came up after the release (W3 -189 / +124 mV at ss). Fix: START is
+one inverter of SE_N inside the stage; SE only opens the parks.
+
+**The amplifier drew its start-up current through the parks.** A 1.2 um
+load-switch inverter left the loads off while the tails ran, and the line
+fell -116 to -147 mV before SE. Fix: a 6 um / 3 um inverter on START.
+
+**Stronger parks moved the lines after SE.** 10 um parks on FG and X held the
+gates through SE_N, but the unbalanced amplifier then moved FG once they
+opened (W2 +61 mV, W3 +99 mV at ss). Fix: 4 um parks.
+
+**The amplifier's source node coupled the start into the line.** TN floats up
+to 0.68 V (tt) while the tail is off and falls 0.3 to 0.4 V when the tail
+starts, through the input device's gate, so the 1 um precharge (about
+4.5 kohm at ss) let the line dip -77 / -103 mV (tt / ff) at SE_N. No passive
+park of TN was found that does not draw static current from VBP. Fix: the
+stiff hold below also holds the lines through the start; with it the window
+before SE is -14 to -23 mV.
+
+**A hold with its own slow driver stayed on through the read.** The stiff
+hold (6 um switches, six times the precharge, with half-size dummies) first
+had its own NOR4 driver, which closes fast and opens through four series
+devices. Following the precharge into the read, it had not opened when the
+word line rose, took the cell current from the sense stage, and every read
+of the one-column deck returned the wrong data. With an inverter driver it
+opened in time, but HOLD_N then fell 0.2 ns after PRE_N. Fix: the hold
+switches share PRE_N and the dummies PRE with the precharge, driven by an
+inv_16 and an inv_8, so the hold is on while idle, through the start until
+the release, and again from tap 3, and off for the whole of a write.
+
+**SE falling before the hold let the line rise.** With the hold on its own
+slow driver, SE_N rose at tap 3 before the hold was on, the bleeds stopped
+one inverter after the feeds, and the feed source node emptied into the line:
++67 mV after the closing (tt). Making SE_N wait for the hold fixed the window
+but held SE up to 2.8 ns at tt, as long as before. With the hold on PRE_N,
+whose inv_16 closes it within the time SE_N takes to rise through its own
+drivers, SE_N rises at tap 3 again: the closing window is -2 to +22 mV at tt
+and SE is up 1.84 ns (one-column read), against 2.28 ns in the second cut.
+
+**An SE_N driver with a slower gate put SE after the release.** A nand3_1 for
+SE_N_DRIVE, also loaded by the restore chain, delayed SE to 0.85 ns at tt,
+after the release at 0.77 ns. Fix: the nand2_2 stays, with a 2-input gate on
+its enable, and the restore chain has its own buffer.
+
+**VBP restore.** At each SE fall the cell-side feed gates of sixteen columns
+park onto VBP, which the 20 uA replica alone restores in about 11 ns. Eight
+replica copies switched on for about 2.5 ns after SE falls (sink switched at
+its drain) brought VBP from -83 to -35 mV off its idle level at the read
+after a read, and from -42 to -17 mV after a write (16-column scratch deck at
+tt). Turning the sinks off before the sources threw +27 mV onto VBP, and the
+reverse order -21 mV, so both now switch together. Sixteen copies gave -9 to
+-20 mV, but the operating point at ff then failed with "timestep too small",
+so eight stay. The parked gates settle onto VBP slowly through the 4 um parks
+at mid-rail, which the short pulse does not wait for; a longer, weaker pulse
+or less charge dumped at parking is left to try.
+
+**The word-line ramp cannot buy the rise window.** Ramp currents of 1, 0.75
+and 0.5 times the present one, each with the SAE chain set so the latch
+inputs reach 20 mV, gave rise windows of -59 / -138 / -178, -49 / -120 /
+-162 and -33 / -86 / -126 mV, while the read at ss went from 3.8 to 4.8 ns
+(schematic). At tt the excursion falls roughly with the ramp current; at ff
+the cell line settles about 40 mV low with the full cell current whatever
+the ramp. A loop about 3.5 times faster (gm of amplifier and feed over the
+feed gate and Miller capacitance) is what the window needs. The same runs
+show that the eleven-stage chain puts SAE 0.97 / 0.50 / 0.27 ns after the
+word line's 50 % point, so the latch inputs hold only 27 / 15 / 5.5 mV at
+SAE; the chain speeds up with the gates while the ramp does not. A ramp at
+half current also cut the write pulse at ff so that the word line peaked at
+1.0 V and the writes failed.
+
+**The quiet start and the hold cost more than the shorter SE saved.** SE_N
+now rises at tap 3, and SE is up 1.84 ns at tt against 2.28 ns, which takes
+about 0.16 pJ off each column (one-column read with a supply for each block:
+1.06 pJ a column against 1.07 pJ before, after the start has added its share).
+But the macro read at tt rose from 29.0 to 33.0 pJ (macro runs through
+signoff sim at tt, extracted column). The hold switches and dummies on PRE_N
+and PRE, the 16 um feed source switches on SE_N and the start logic add gate
+charge on every read, and the VBP restore about 0.9 pJ (32.1 pJ without it).
+A tail cut from 80 to 60 uA (9 um in place of 12 um) would save about 1.4 pJ,
+but it slowed the loop and the word-line window grew from 95 / 140 to
+113 / 164 mV at tt / ff, so it was not taken.
+
+**The slice script divided integers.** A 3 um device in two fingers was
+drawn as two 1 um fingers, and LVS caught W=2 against 3; the capacitor width
+had the same fault. Fix: the finger and capacitor sizes are computed in
+floating point, and the script removes the old GDS first, so a script that
+stops on an error cannot leave a stale slice behind for make.
+
+**The new start nets ran beside the amplifier nodes.** START and PRIME trunks
+pass about 50 um beside X, XB and FGB (8 to 10.5 fF each); moving those
+couplings to ground in a scratch deck changed the SE window by about 18 mV
+at tt (extracted). Not moved yet.
+
+**The extracted column's operating point failed at ss.** With the new start
+devices the sense nodes that only leakage defines while SE is low left the
+operating point without a solution at ss; the schematic converged. Fix: the
+one-column deck carries a 1 Tohm shunt on every node, as the configuration
+of the macro already does.
 
 ## Model, controller and flow
 
