@@ -17,8 +17,8 @@ XVBP_N VBP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1
 
 * VBP restore: eight replicas, on for a few ns after each read
 * Parking the cell-side feed gates at the end of a read pulls VBP down by
-* about 0.09 V in the macro, which the lone replica takes several cycles to
-* undo. The sink is switched at its drain, so the pulse does not kick VBN.
+* about 80 mV with sixteen columns, which the lone replica takes several
+* cycles to undo. The sink is switched at its drain, so the pulse does not kick VBN.
 XRST_SW RST_S RESTORE_N VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8
 XRST_F RST_D VBP RST_S VDD sg13_lv_pmos w=128u l=0.26u ng=32
 XRST_C VBP VBC RST_D VDD sg13_lv_pmos w=64u l=0.13u ng=16

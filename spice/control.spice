@@ -63,16 +63,13 @@ xprebuf PRE_BUF PRE_DRIVE VDD VSS sg13g2_inv_2
 xpre PRE PRE_BUF VDD VSS sg13g2_inv_8
 
 * sense enable, reads only
-* SE ends at tap 3, once the comparator has resolved, and only after PRE_N
-* has fallen, so the precharge and its hold switches have the lines before the
-* feeds let go.
 * SE_N switches on the sources of the feeds and amplifier loads in every
-* column, about 45 fF a column, so two inv_16 drive it. SE, which starts the
-* tails and bleeds, is taken from SE_N itself, so the tails never pull on an
-* amplifier or a feed whose source is still off: a feed with its source low
-* drained its bitline 0.38 V into that source at ss. SE follows two gates
-* later still, so the park switches can take back the kick that the rising
-* feed sources put on the parked gates. Two inv_8 share SE.
+* column, and each sense stage starts its tails, bleeds and loads from it
+* through a local inverter, so two inv_16 drive it. SE follows two gates later
+* and only opens the parks of the feed gates. SE_N rises again at tap 3, once
+* the comparator has resolved, in step with PRE_N falling; the hold switches
+* on PRE_N keep the lines within about 20 mV while the loops stop (one-column
+* read at tt).
 xseallow SE_ALLOW WE_Q_N TAP3_N VDD VSS sg13g2_and2_1
 xsendrive SE_N_DRIVE CYC SE_ALLOW VDD VSS sg13g2_nand2_2
 xsenbuf SE_N_BUF SE_N_DRIVE VDD VSS sg13g2_inv_4
@@ -120,7 +117,6 @@ xs3a STAGE3_A TAP2 CYC_BUF VDD VSS sg13g2_and2_1
 xs3b STAGE3_B STAGE3_A CYC_BUF VDD VSS sg13g2_and2_1
 xtap3n TAP3_N STAGE3_B CYC_BUF VDD VSS sg13g2_nand2_2
 xtap3 TAP3 TAP3_N VDD VSS sg13g2_inv_1
-
 
 * tap 3b, word-line enable off, after the precharge holds the lines
 xtap3b TAP3B TAP3 CYC_BUF VDD VSS sg13g2_and2_1

@@ -73,7 +73,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l42 lab=BD}
 C {lab_pin.sym} 220 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {park FG and X at VBP while SE is low: 4 um, so the rising feed sources leave FG within about 10 mV of VBP; the NMOS half holds until SE through PARK} 440 -40 0 0 0.15 0.15 {}
+T {park FG and X at VBP while SE is low: 4 um; the rising feed sources still lift FG 18 to 44 mV above VBP before SE (66 to 90 mV at 1 um), and 10 um parks moved the lines once they opened; the NMOS half holds until SE through PARK} 440 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 380 0 0 0 {name=l45 lab=PARK}
 C {lab_pin.sym} 420 -30 0 0 {name=l46 lab=FG}
 C {lab_pin.sym} 420 30 0 0 {name=l47 lab=VBP}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 2820 -230 0 0 {name=l142 lab=VDD}
 C {lab_pin.sym} 2820 -170 0 0 {name=l143 lab=FSB}
 C {lab_pin.sym} 2820 -200 0 0 {name=l144 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MSL l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load source switch: keeps the amplifier loads off while X is parked} 2840 -40 0 0 0.15 0.15 {}
+T {load source switch: starts the loads with the tails at START} 2840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2780 0 0 0 {name=l145 lab=SEL_N}
 C {lab_pin.sym} 2820 -30 0 0 {name=l146 lab=VDD}
 C {lab_pin.sym} 2820 30 0 0 {name=l147 lab=LS}

@@ -51,7 +51,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, with the worst-case resisto
 
 ## Cycle timing
 
-A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge and stay closed until the cycle has ended, however short the high phase is. A read lowers SE_N, which powers the feeds, and raises SE two gates later, which starts the tails, bleeds and amplifier loads while the precharge still holds both bitlines at VCLAMP. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back, at tap 3b the word line falls, and SE falls with the end of the cycle. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, and drops WDE after the word line has fallen.
+A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge and stay closed until the cycle has ended, however short the high phase is. The precharge, with its 6 um hold switches on the same gates, holds both bitlines at VCLAMP while the macro is idle. A read lowers SE_N, which powers the feeds and, through an inverter in each sense stage, starts the tails, bleeds and amplifier loads, while a short pulse charges the bleed and tail drains from VDD; SE rises two gates later and opens the parks of the feed gates. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back and SE_N rises, at tap 3b the word line falls, and for about 2.5 ns after SE falls eight copies of the VBP replica bring VBP back to its level. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, and drops WDE after the word line has fallen; the precharge closes again at the end of the cycle.
 
 | Parameter | Min | Max | Unit | Source |
 |---|---|---|---|---|
