@@ -8,6 +8,11 @@
 .include ../spice/bias.spice
 .csparam vhalf={vdd/2}
 
+* With the VBP restore in the bias block, nodes that only leakage defines
+* while it is off stalled the operating point at sf; a 1 Gohm shunt on every
+* node (1 nA at 1 V) settles it, as in the loop bench.
+.option rshunt=1e9
+
 VDD VDD 0 {vdd}
 
 * clock rising at 2 ns, a read of row 15

@@ -132,6 +132,21 @@ A tail cut from 80 to 60 uA (9 um in place of 12 um) would save about 1.4 pJ,
 but it slowed the loop and the word-line window grew from 95 / 140 to
 113 / 164 mV at tt / ff, so it was not taken.
 
+**The setup and hold search lost its operating point at sf.** In the
+clean-clone CI run of 917f1df the setup_hold deck stopped at sf with "timestep
+too small" in every operating point it tried, so the four setup and hold rows
+had no value there. The restore replicas in the bias block leave nodes that
+only leakage defines while they are off. Fix: a 1 Gohm shunt on every node of
+that deck, as in the loop bench; `signoff sim` runs of the setup_hold bench
+then gave values at all five corners, within the datasheet's figures.
+
+**The sense offset came within its limit.** With the new start and end, the
+offset runs of the clean-clone CI run of 917f1df gave a mean of -7.7 % and a
+mean and 3 sigma of -28.0 to +12.7 % at ss, -40 C (30 samples), and -23.9 to
++7.3 % at 105 C, against 30 %. Nothing in the latch or the offset deck changed;
+the start no longer leaves the feed gates and the lines off their levels when
+the word line rises, which is the likely cause. The row left the open list.
+
 **The slice script divided integers.** A 3 um device in two fingers was
 drawn as two 1 um fingers, and LVS caught W=2 against 3; the capacitor width
 had the same fault. Fix: the finger and capacitor sizes are computed in
