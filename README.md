@@ -2,11 +2,11 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 53 degrees of phase margin.
+The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 49 degrees of phase margin.
 
 A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 2.6 % of a whole-macro read on transistors. A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
-Four binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (89.6 to 167.7 mV, extracted, against 60 mV), the sense offset at ss, -40 C (mean and 3 sigma from -35.4 to +23.9 % against 30 %), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (29.0 pJ against 15 pJ). The parked feed gates also stand up to 121 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
+Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -24,57 +24,65 @@ Four binding rows are missed, each listed in `signoff/pending` with its figure a
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of commit 3660e3a (2026-12-26, eight threads, with an empty HOME and `../shared` beside it), the `spec/table.md` of each configuration as written. Both ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
-
-The last commit differs from 3660e3a in the model bench's history (now that of the access bench's slowest read at ss), the setup and hold rows and the datasheet's setup and hold in the model and the flow, and the integration tolerance of the offset decks and of the macro decks at the corners other than tt (Run time). Its own clean-clone run (commit 839a39a) also ended SIGNOFF OPEN for both configurations, with the same four faults caught; the figures below that come from it say so. It gave: model_access at most 2.6 % (fs) and the model's typical access 2.40 ns, the same bist and flow figures except a hold slack of 0.099 ns at the fast corner, an offset at ss, -40 C of mean -5.8 % with mean and 3 sigma from -35.4 to +23.9 %, and the same access, excursion, loop, standby and control figures as the table. Its macro read 1024 of 1024 bits at all five corners (the corners other than tt at reltol 5e-4) with 29.0 pJ at tt, and its setup and hold runs met the four rows of our own with the figures below, which `signoff sim` runs on the same circuit had given first.
+From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, eight threads, with an empty HOME and `../shared` beside it), read from each configuration's report. The column configuration ended SIGNOFF OPEN. The macro configuration ended SIGNOFF FAIL, and `.ci/run` with it, for one cause only: the setup_hold deck lost its operating point at sf, so the four setup and hold rows had no value there. Every other failure was on the open list, and all three planted faults of the macro configuration and the one of the column were caught. The deck now carries a 1 Gohm shunt (design notes), and `signoff sim` runs of the setup_hold bench at all five corners then met the four rows (worst 0.051 ns address setup and 0.0625 ns address hold at ss, 0.0098 ns data setup at fs, 0.125 ns data hold at ss). The sense offset was met in that run, so its row left `signoff/pending`. No whole run was made of the commits after 917f1df, which change that deck, the open list and documents. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 | 3.8904 | ns | ss temp=-40 | 3.8887 | 3.8904 | missed on the schematic |
-| Excursion of either bitline from the clamp level during a read, extracted | at most 60 | 167.7 | mV | fs | 89.577 | 167.7 | missed on the schematic |
-| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 | -36.069 | % | ss temp=-40, 3sigma of 30 samples | -36.069 | 24.819 | missed on the schematic |
-| Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met on the schematic |
-| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met on the schematic |
-| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 29 | pJ | tt | 29 | 29 | missed on the schematic |
-| Model access time against the extracted transistors, absolute error | at most 15 | 2.69 | % | fs | 0.0995 | 2.69 | met on the schematic |
-| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
-| Checkerboard and complement written to every word, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met on the schematic |
-| Phase margin of the clamp loop with its bitline load, worse of the cell-current and bleed-only sides | at least 45 | 53.743 | deg | sf | 53.743 | 82.949 | met on the schematic |
-| Self-checking bench of the March C- controller around the macro model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 | 3.894 | ns | ss temp=-40 | 3.874 | 3.894 | missed |
+| Excursion of either bitline from the clamp level during a read, extracted | at most 60 | 144.8 | mV | fs | 93.16 | 144.8 | missed |
+| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 | -28.03 | % | ss temp=-40, 3sigma of 30 samples | -28.03 | 12.65 | met |
+| Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met |
+| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met |
+| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 32.97 | pJ | tt | 32.97 | 32.97 | missed |
+| Model access time against the extracted transistors, absolute error | at most 15 | 0.916 | % | fs | 0.141 | 0.916 | met |
+| Checkerboard and complement, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
+| Checkerboard and complement, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
+| Phase margin of the clamp loop with its bitline load, worse side | at least 45 | 49.27 | deg | sf | 49.27 | 83.03 | met |
+| Self-checking bench of the March C- controller: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Read and write operations of one March C- pass over 16 words | at least 160 | 160 |  | tt | 160 | 160 | met |
 | Outputs of the March C- controller left unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations of the March C- controller after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the March C- controller, slow corner, 5% derate | at least 0 | 4.423 | ns | tt | 4.423 | 4.423 | met |
-| Worst hold slack of the March C- controller, slow corner, 5% derate | at least 0 | 0.315 | ns | tt | 0.315 | 0.315 | met |
-| Worst setup slack of the March C- controller, fast corner, 5% derate | at least 0 | 5.405 | ns | tt | 5.405 | 5.405 | met |
-| Worst hold slack of the March C- controller, fast corner, 5% derate | at least 0 | 0.114 | ns | tt | 0.114 | 0.114 | met |
-| Macro standby leakage, fast, 1.32 V, 105 C | at most 5 | 21.255 | uA | ff | 21.255 | 21.255 | missed on the schematic (stretch) |
-| Read access at slow, worse of -40 and 105 C, extracted, stretch | at most 2.5 | 3.8904 | ns | ss temp=-40 | 3.8887 | 3.8904 | missed on the schematic (stretch) |
-| Word lines raised other than the addressed one, or the addressed one missing, over six cycles that include a 2 ns clock high phase with the address moved while the word line is up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.5794 | ns | tt | 0.5794 | 1.0447 | met on the schematic |
-| Enables raised out of turn: sense in a write, any enable while deselected, the write driver in a read | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Read access at typical, 1.2 V, 27 C, from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.4 | ns | tt | 2.4 | 2.4 | met on the schematic |
+| Worst setup slack of the controller, slow corner, 5% derate | at least 0 | 4.423 | ns | tt | 4.423 | 4.423 | met |
+| Worst hold slack of the controller, slow corner, 5% derate | at least 0 | 0.315 | ns | tt | 0.315 | 0.315 | met |
+| Worst setup slack of the controller, fast corner, 5% derate | at least 0 | 5.405 | ns | tt | 5.405 | 5.405 | met |
+| Worst hold slack of the controller, fast corner, 5% derate | at least 0 | 0.099 | ns | tt | 0.099 | 0.099 | met |
+| Word lines raised other than the addressed one, or the addressed one missing, over six cycles | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.5799 | ns | tt | 0.5799 | 1.04 | met |
+| Enables raised out of turn | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup and hold of A and D (four rows of our own) | datasheet figures |  | ns | sf |  |  | no value at sf (see below) |
+| Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.412 | ns | tt | 2.412 | 2.412 | met |
 
-The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, and the planted spacing fault is caught.
+The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, the planted spacing fault is caught, and the one-column read returns 5 of 5 at every corner, with an excursion of 73.2 to 179.3 mV (missed). Reads of zeros stay within 46 to 89 mV; reads of ones reach 179 mV at ff between SAE and the precharge closing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Reads of the drawn column alone that return the written data, of 5, each after a write of the opposite data or a change of data | at least 5 | 5 |  | tt | 5 | 5 | met |
-| Excursion of either bitline from the clamp level over a read cycle of the column alone, extracted | at most 60 | 161.63 | mV | ff | 90.712 | 161.63 | missed |
+Every read of the access bench returned the right data at every corner. Its runs printed the access time, the excursion and the worst of each window (the start up to 50 ps before the release, the release to the word line at 20 %, the word-line rise, the hold, the word-line fall and SE falling), and the parked gates against VBP at every read after the first (access runs of the run of 917f1df, second cut in brackets):
 
-Every read of the access bench returned the right data at every corner; its runs printed the access time and the excursion as follows (access runs of the run of 3660e3a). The slowest read at ss is the sixth, a read of zeros that follows a read of ones, which in turn follows a write of zeros into another word.
+| Corner | Access, ns | Excursion, mV | Start | Release | Rise | Hold | WL fall | SE fall | Parked gates off VBP, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 3.89 (3.89) | 123.6 (159.5) | 26 | 66 | 124 | 92 | 22 | 15 | 12 to 29 |
+| ss, 1.08 V, 105 C | 3.87 (3.89) | 127.9 (157.2) | 20 | 74 | 128 | 111 | 23 | 14 | 25 to 40 |
+| tt, 1.2 V, 27 C | 2.52 (2.45) | 125.0 (141.0) | 24 | 96 | 125 | 114 | 23 | 20 | 25 to 48 |
+| ff, 1.32 V, 105 C | 2.03 (1.91) | 141.1 (143.4) | 22 | 109 | 141 | 136 | 25 | 22 | 33 to 58 |
+| sf, 1.08 V, -40 C | 3.15 (3.10) | 93.2 (89.6) | 20 | 81 | 93 | 67 | 17 | 13 | 11 to 29 |
+| fs, 1.08 V, 105 C | 3.16 (3.14) | 144.8 (167.7) | 22 | 82 | 145 | 139 | 27 | 20 | 36 to 56 |
 
-| Corner | Access, ns | Excursion, mV |
-|---|---|---|
-| ss, 1.08 V, -40 C | 3.89 | 159.5 |
-| ss, 1.08 V, 105 C | 3.89 | 157.2 |
-| tt, 1.2 V, 27 C | 2.45 | 141.0 |
-| ff, 1.32 V, 105 C | 1.91 | 143.4 |
-| sf, 1.08 V, -40 C | 3.10 | 89.6 |
-| fs, 1.08 V, 105 C | 3.14 | 167.7 |
+All 60 offset runs gave a value: at ss, -40 C the mean is -7.7 % and the mean and 3 sigma span -28.0 to +12.7 %, at 105 C -8.3 % and -23.9 to +7.3 % (offset runs of the run of 917f1df). The standby current at ff, 1.32 V, 105 C is 23.2 uA (stretch row, 5 uA).
 
-All 60 offset runs gave a value: at ss, -40 C the mean is -5.6 % and the mean and 3 sigma span -36.1 to +24.8 %, at 105 C -8.0 % and -29.4 to +13.4 % (offset runs of the run of 3660e3a, at reltol 2e-4). At reltol 3e-4 (run of 839a39a) the same 30 samples gave -5.8 % and -35.4 to +23.9 % at -40 C and -7.9 % and -29.4 to +13.6 % at 105 C.
+## Energy by block
+
+A one-column read with a supply for each block splits a read's energy at tt as below. The figures come from scratch copies of the `column_read` deck with a supply for the control block, the decoder, the bias and the column, read 2 (a read of zeros after a write of ones into another word); the control block and the bias drive the deck's estimated loads of the other fifteen columns. Both cuts were run on the schematic column, and this cut once more on the extracted one.
+
+| Block | This cut, extracted, pJ | This cut, schematic, pJ | Second cut, schematic, pJ | Budget, pJ |
+|---|---|---|---|---|
+| Control block and enable drivers | 5.25 | 5.07 | 3.81 | 2.5 |
+| Row decoder | 0.33 | 0.33 | 0.32 | |
+| Bias, with the VBP restore | 1.56 | 1.51 | 0.56 | 0.6 for the restore |
+| One column | 1.27 | 1.06 | 1.07 | (8.9 + 1.2) / 16 for sense stage and latch |
+| VCLAMP pin | 0.35 | not split | not split | |
+| IBN | 0.12 | 0.12 | 0.12 | |
+| Sixteen columns and the rest | 27.9 | 24.0 | 21.9 | 14 |
+
+SE is up 1.77 ns at tt in the extracted deck, against 2.28 ns in the second cut. The macro read at tt, with sixteen extracted columns and their real enable loads, is 32.97 pJ (macro runs of the clean-clone CI run of 917f1df); the sums above leave out VCLAMP where it was not split. The hold switches and their dummies on PRE_N and PRE, the 16 um feed source switches on SE_N, the start logic of each stage and the VBP restore add more than the shorter SE saves (design notes).
 
 ## Timed model
 
@@ -98,7 +106,7 @@ The model's access is CLK to SAE plus SAE to the decision plus the decision to Q
 | sf, 1.08 V, -40 C | 3.052 | 3.066 | -0.5 | 2.27 | 0.53 | 0.26 | 29.6 |
 | fs, 1.08 V, 105 C | 3.059 | 3.141 | -2.6 | 2.22 | 0.61 | 0.22 | 27.9 |
 
-The model's energy is 2.2 pJ (8 %) above the macro bench's 29.0 pJ at tt. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
+In the clean-clone run of 917f1df the model's access stayed within 0.92 % of the transistors at every corner (fs worst), its typical access was 2.41 ns, and its read energy at tt 36.1 pJ against the macro's 33.0 pJ. The model's energy is 2.2 pJ (8 %) above the macro bench's 29.0 pJ at tt. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
 
 ## Self-test controller and its flow
 
@@ -175,6 +183,8 @@ Four planted faults run with every `signoff run`, each a patch that signoff appl
 
 ## Crossings
 
+The crossings below were run on the second cut and were not run again on the circuit of 917f1df, whose sense stage, precharge, control block and bias differ; they stay open for it.
+
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it. Every case below worked; none needed a mend.
 
 | Crossing | Loop phase margin, deg | Read SNM, mV | Write margin, mV | One-column read, extracted | Its excursion, mV |
@@ -189,6 +199,8 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 The loop, snm and wm figures come from `signoff sim` runs of a scratch configuration with these corners (no mismatch), made on the circuit of commit 5c14b5e; the sense stage's loop and the bitcell have not changed since. The reads come from `signoff sim` runs of the column_read bench in a scratch copy of `signoff/column.toml` with the four crossings as corners, on the circuit of commit 3660e3a, whose column, control block and bias are those of the current commit. The ss and fs rows are corners of the configurations, so their figures are in the results tables.
 
 ## Run time
+
+The clean-clone run of 917f1df took 88.4 minutes and 650 core-minutes of user time on an otherwise idle machine (`/usr/bin/time` around `.ci/run`), against 84.9 minutes and 628 core-minutes for 839a39a; the macro decks set it, and signoff started the last two macro corners about 45 minutes into the run. The table below gives the second cut's cost by bench and was not measured again.
 
 The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at tt took 1,324 s of CPU with the ramped power-up and gear at reltol 1e-4. It now starts from an operating point, with every cell set by .ic on its q node and the control block's idle state by .nodeset, so VBN and VCLAMP are settled at the first edge, and the decks run with trapezoidal integration at reltol 2e-4 and KLU: 649 s for the same part, 2.0 times cheaper, with all 256 bits correct and the read energy within 0.4 % of gear at 1e-4 from the same start (part runs at tt, on this cut's netlist before the column was drawn). The cheaper settings were chosen from a cut deck of one word and six cycles:
 
