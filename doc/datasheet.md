@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It reads in current mode: a regulated clamp-mirror holds every bitline 250 mV below VDD, and a latch comparator decides the bit on the difference of the two bitline currents, copied by matched PMOS mirrors. A rising clock edge starts a self-timed cycle, so the energy of a read does not depend on the clock period.
 
-The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit 3660e3a (2026-12-26), called "the CI run" below, except where a figure names the clean-clone run of commit 839a39a, which carries the model's final history and the final offset tolerance. The circuits of the two commits are the same.
+The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26), called "the CI run" below, except where a figure names another run. The setup and hold figures come from `signoff sim` runs of the setup_hold bench after that run, because its deck lost its operating point at sf there and was mended (design notes); the curves and the timed-model table come from runs of the second cut (commits 3660e3a and 839a39a) and say so.
 
 ## Block diagram
 
@@ -58,15 +58,15 @@ A, CS, WE and D are held in latches that are transparent only while CLK is low a
 | Clock period | 10 | | ns | every bench runs at 10 ns |
 | Clock high | 2.0 | | ns | control runs at every corner (2 ns high phase) |
 | Setup of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.051 ns (ss) |
-| Hold of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.055 ns (ss and sf) |
-| Setup of D | 0.03 | | ns | setup_hold, worst 0.010 ns (fs) |
+| Hold of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.0625 ns (ss) |
+| Setup of D | 0.03 | | ns | setup_hold, worst 0.0098 ns (fs) |
 | Hold of D | 0.15 | | ns | setup_hold, worst 0.125 ns (ss) |
-| Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.45 ns, extracted |
+| Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.52 ns, extracted |
 | Read access, ss (1.08 V, -40 and 105 C) | | 3.9 | ns | access runs 3.89 ns, extracted |
 
 The setup and hold limits of the first column are the datasheet's own: the model checks them, the controller's flow takes them as output delays, and CI holds the setup_hold runs of every corner to them. Times count between the 50 % points of the source edges. A negative measured setup means that the pin may still change that long after the edge. A user's flip-flops that share CLK must hold A, CS and WE for at least 0.07 ns and D for at least 0.15 ns after the edge, with margin for the clock skew between them and the macro.
 
-Setup and hold at each corner (`signoff sim` runs of the setup_hold bench on the circuit of the CI run, searches of 8 halvings in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search):
+Setup and hold at each corner (`signoff sim` runs of the setup_hold bench on the circuit of the second cut, searches of 8 halvings in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search):
 
 | Corner | A setup | A hold | D setup | D hold |
 |---|---|---|---|---|
@@ -75,6 +75,7 @@ Setup and hold at each corner (`signoff sim` runs of the setup_hold bench on the
 | ff, 1.32 V, 105 C | 0.010 | 0.039 | -0.014 | 0.070 |
 | sf, 1.08 V, -40 C | 0.021 | 0.055 | -0.020 | 0.117 |
 | fs, 1.08 V, 105 C | 0.045 | 0.047 | 0.010 | 0.094 |
+| this cut, worst of five corners | 0.051 | 0.0625 | 0.0098 | 0.125 |
 | datasheet, every corner | 0.07 | 0.07 | 0.03 | 0.15 |
 
 ## Read access
@@ -83,16 +84,16 @@ Clock edge to the far Q at 50 %, the far row and the far column, worst of a read
 
 | Corner | Extracted column, ns | Excursion, mV |
 |---|---|---|
-| ss, 1.08 V, -40 C | 3.89 | 159.5 |
-| ss, 1.08 V, 105 C | 3.89 | 157.2 |
-| tt, 1.2 V, 27 C | 2.45 | 141.0 |
-| ff, 1.32 V, 105 C | 1.91 | 143.4 |
-| sf, 1.08 V, -40 C | 3.10 | 89.6 |
-| fs, 1.08 V, 105 C | 3.14 | 167.7 |
+| ss, 1.08 V, -40 C | 3.89 | 123.6 |
+| ss, 1.08 V, 105 C | 3.87 | 127.9 |
+| tt, 1.2 V, 27 C | 2.52 | 125.0 |
+| ff, 1.32 V, 105 C | 2.03 | 141.1 |
+| sf, 1.08 V, -40 C | 3.15 | 93.2 |
+| fs, 1.08 V, 105 C | 3.16 | 144.8 |
 
-The ss figure misses the 3.5 ns of the specification. At ss, -40 C the latch comparator spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
+The ss figure misses the 3.5 ns of the specification. SE comes about 0.9 ns after the clock edge at ss, and the latch comparator then spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
 
-The read sequence at the three main corners, from the slowest read of the access runs of the CI run:
+The read sequence at the three main corners of the second cut, from the slowest read of its access runs (clean-clone run of 3660e3a); in this cut the precharge and SE fall at tap 3 together, and SE falls at 1.77 ns at tt in the one-column read:
 
 | ns from the clock edge | tt | ss, -40 C | ff |
 |---|---|---|---|
@@ -113,23 +114,23 @@ The read sequence at the three main corners, from the slowest read of the access
 
 | Figure | Value | Run |
 |---|---|---|
-| Energy of a 16-bit read, tt | 29.0 pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
-| Energy of a 16-bit read, tt, from the model's block runs | 31.2 pJ | model run at tt of the clean-clone run of 839a39a |
-| Standby supply current, ff, IBN off, clock stopped | 21.3 uA | standby run of the CI run, extracted column |
+| Energy of a 16-bit read, tt | 33.0 pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
+| Energy of a 16-bit read, tt, from the model's block runs | 36.1 pJ | model run at tt of the CI run |
+| Standby supply current, ff, IBN off, clock stopped | 23.2 uA | standby run of the CI run, extracted column |
 
-The read energy misses the 15 pJ of the specification. A one-column deck with a supply for each block puts 0.94 pJ a read in each sense stage, about 15 pJ for sixteen, with 4.1 pJ in the control block and its enable drivers (design notes).
+The read energy misses the 15 pJ of the specification. The README splits a read by block: the control block and its enable drivers take 5.25 pJ, the bias with the VBP restore 1.56 pJ and each column 1.27 pJ (one-column deck, extracted, tt).
 
 ## Sense stage and bitcell
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side | 53.7 to 82.9 deg | loop runs of the CI run |
-| Bitline excursion from the clamp level during a read | 89.6 to 167.7 mV, extracted | access runs of the CI run |
-| Input-referred offset, ss, -40 C, 30 samples | mean -5.8 %, mean and 3 sigma -35.4 to +23.9 % of the cell current (at reltol 3e-4) | offset runs of the clean-clone run of 839a39a |
+| Clamp loop phase margin, worse side | 49.3 to 83.0 deg | loop runs of the CI run |
+| Bitline excursion from the clamp level during a read | 93.2 to 144.8 mV, extracted | access runs of the CI run |
+| Input-referred offset, ss, -40 C, 30 samples | mean -7.7 %, mean and 3 sigma -28.0 to +12.7 % of the cell current | offset runs of the CI run |
 | Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
 | Write margin, mean minus 3 sigma | 143.81 mV worst (sf, 3sigma of 30 samples), at least 100 mV | wm runs of the CI run, 30 samples a corner |
 
-The excursion misses the 60 mV of the specification at every corner; the worst falls just after the word line rises, while the amplifiers slew the large feed gates (design notes).
+The excursion misses the 60 mV of the specification at every corner. The start, the word-line fall and SE falling stay within 27 mV; the worst falls after the release and on the word-line rise, where the loop follows the cell current too slowly (design notes).
 
 ![Read butterfly](read_butterfly.png)
 
@@ -137,7 +138,7 @@ The excursion misses the 60 mV of the specification at every corner; the worst f
 
 ## Function
 
-The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the CI run, at reltol 3e-4). The final decks run the corners other than tt at 5e-4; `signoff sim` runs of them read 1024 of 1024 at ss, sf and fs.
+The macro writes a checkerboard and its complement into every word and reads each word twice, as four whole-macro decks of four words. bits_correct is 1024 of 1024 at all five corners with the extracted column (macro runs of the CI run, tt at reltol 3e-4 and the other corners at 5e-4).
 
 ## Timed model
 
@@ -152,7 +153,7 @@ The macro writes a checkerboard and its complement into every word and reads eac
 | `+t_setup_d_ns`, `+t_hold_d_ns` | setup and hold of D | 0.03, 0.15 |
 | `+t_clk_high_ns`, `+t_cycle_ns` | clock high time and period | 2.0, 10.0 |
 
-The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the clean-clone run of commit 839a39a, which has the model's final history):
+The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the clean-clone run of commit 839a39a, the second cut; in the CI run of this cut the error is at most 0.92 % at fs and the typical access 2.41 ns):
 
 | Corner | Model access, ns | Transistors, ns | Error, % | CLK to SAE, ns | SAE to decision, ns | Decision to Q, ns | Model energy, pJ |
 |---|---|---|---|---|---|---|---|
@@ -166,12 +167,12 @@ The model bench makes the access and the energy at each corner from block runs o
 
 ![Column slice](column_layout.png)
 
-The column slice is 8.0 um wide and 203 um tall, 1,620 um2 (column.toml run of the CI run). The bitcell array takes 20.6 um of its height and the sense stage and latch comparator most of the rest; the periphery is not compacted. The whole macro has not been drawn, so its area is an estimate: sixteen slices make 25,900 um2, the control block holds 87 kit cells of 1,415 um2 (about 2,000 um2 placed at 70 %), the bias holds 1,250 um2 of MOS decoupling and replicas (about 1,500 um2), and the decoder's two predecoders and sixteen word-line drivers, 216 transistors at the density of the kit's NAND2, take about 400 um2. That makes about 30,000 um2, 0.03 mm2, before any compaction of the periphery.
+The column slice is 8.0 um wide and 237 um tall, 1,894 um2 (column.toml run of the CI run). The bitcell array takes 20.6 um of its height and the sense stage and latch comparator most of the rest; the periphery is not compacted. The whole macro has not been drawn, so its area is an estimate: sixteen slices make 30,300 um2, the control block holds 87 kit cells of 1,415 um2 (about 2,000 um2 placed at 70 %), the bias holds 1,250 um2 of MOS decoupling and replicas (about 1,500 um2) and the VBP restore about 170 um2 of gate more (about 500 um2 placed), and the decoder's two predecoders and sixteen word-line drivers, 216 transistors at the density of the kit's NAND2, take about 400 um2. That makes about 34,700 um2, 0.035 mm2, before any compaction of the periphery.
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V and 105 C, ff at 1.32 V and -40 C, ss devices with best-case passives and ff devices with worst-case passives, beside the ss and fs corners themselves. The drawn column read 5 of 5 at every crossing, with excursions of 107 to 157 mV, the clamp loop kept at least 50.9 degrees of phase margin, and the bitcell without mismatch kept at least 196 mV of read SNM and 251 mV of write margin (README, Crossings).
+The crossings were run on the second cut only and not again on this one. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V and 105 C, ff at 1.32 V and -40 C, ss devices with best-case passives and ff devices with worst-case passives, beside the ss and fs corners themselves. The drawn column read 5 of 5 at every crossing, with excursions of 107 to 157 mV, the clamp loop kept at least 50.9 degrees of phase margin, and the bitcell without mismatch kept at least 196 mV of read SNM and 251 mV of write margin (README, Crossings).
 
 ## Curves
 
-The PNGs come from one run of `make curves` on 2026-12-26, outside CI, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. The circuits and the access deck's timing were those of the CI run. The read waveform is the access bench's fourth read at ss, -40 C (zeros after a write of ones into another word, 3.87 ns), the access curves take the worst read at each point (3.89, 2.95 and 2.40 ns at 1.08, 1.2 and 1.32 V, and 3.89, 3.88 and 3.89 ns at -40, 27 and 105 C), and the butterflies and write sweeps have no mismatch.
+The PNGs come from one run of `make curves` on 2026-12-26, outside CI, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. The circuits were those of the second cut (clean-clone run of 3660e3a); the curves were not made again for this cut, so they show its predecessor. The read waveform is the access bench's fourth read at ss, -40 C (zeros after a write of ones into another word, 3.87 ns), the access curves take the worst read at each point (3.89, 2.95 and 2.40 ns at 1.08, 1.2 and 1.32 V, and 3.89, 3.88 and 3.89 ns at -40, 27 and 105 C), and the butterflies and write sweeps have no mismatch.
