@@ -4,12 +4,15 @@ Design review
 The plan of heath-clamp was reviewed before any design work, by reviewers who
 saw only the requirements and the plan. Each finding below was worked by hand
 from the kit's models and Liberty. A second reading of the plan added the cases
-C1 to C4, and the first transistor cut added R13 to R19. The table gives each
+C1 to C4, the first transistor cut added R13 to R19, and the second cut R20 to R30. The table gives each
 failing case, its severity, what the design does about it now, and the test or
 run that covers it with its outcome. Every outcome comes from the whole run of
 ``.ci/run`` on a clean clone of commit 3660e3a (called the CI run below), with
 the drawn column extracted in the access, macro, standby and model benches,
-unless it names another run. Where a figure comes from the clean-clone run of
+unless it names another run. The third cut's findings, R20 to R30, come from
+the review of the second cut and of the revised read path; their outcomes
+come from the clean-clone run of commit 917f1df, and the outcomes of R1 to R19
+and C1 to C4 were not brought up to that run. Where a figure comes from the clean-clone run of
 839a39a, which has the model's final history and ended SIGNOFF OPEN as well,
 the outcome says so.
 
@@ -216,6 +219,106 @@ the outcome says so.
        at tt; the model compares on one read cycle after its history.
      - the clean-clone CI time and the core-minute table in the README.
        Outcome: the clean-clone CI run of 3660e3a took 73.9 minutes and 480 core-minutes of user time, with other work on the machine; the run of 839a39a, on an otherwise idle machine, took 84.9 minutes and 628 core-minutes, so the 60 minutes of the plan are missed (listed as ci_time).
+   * - R20
+     - Every corner: the clamp amplifier's loads balance 118 to 138 mV from
+       the feed gate at the bleed point, so the bleed-only line sits 21 to
+       44 mV above VCLAMP at DC.
+     - high
+     - Tried: loads copied from the feed at half the tail, tail built from
+       two bleed devices, 10 um square Miller capacitor. The diode node then
+       balanced within 4 mV of VBP and the bleed-only line within 2 mV of
+       VCLAMP, but the DC gain stayed near 10 (the VCLAMP-side input device
+       sits at the edge of saturation) and the larger Miller capacitor made
+       every word-line window worse (worst 124 / 171 / 202 mV against
+       92 / 138 / 176 mV at ss / tt / ff). Not taken; the second cut's
+       amplifier stays.
+     - loop bench, which now prints each line's DC level against VCLAMP, the
+       amplifier's gain and the feed's headroom. Outcome: phase margin 49.3 to 83.0 degrees (sf worst) with the second cut's amplifier (loop runs of the clean-clone CI run of 917f1df); the R20 fix itself was not taken, so the bleed-only line still sits above VCLAMP at DC.
+   * - R21
+     - Every corner: the closing feed source switch lifts the parked feed
+       gate 66 to 90 mV, and the amplifier pulls it back through the Miller
+       capacitor into the held line (-87 / -123 / -141 mV).
+     - high
+     - The tails, bleeds and loads start from SE_N through a local inverter,
+       with the bleed and tail drains primed from VDD by a pulse between SE_N
+       and SE; SE only opens the 4 um parks. A stiff hold (6 um switches on
+       the precharge gates, half-size dummies on PRE) holds both lines
+       through the start until the release.
+     - column_read and access benches, windows W1 and W2. Outcome:
+       the start window (clock edge to 50 ps before the release) stays within 20 to 26 mV at every corner with the extracted column (access runs of the CI run of 917f1df), against 40 to 74 mV in the second cut; the parked feed gates still rise 18 to 44 mV above VBP before SE (one-column read, schematic).
+   * - R22
+     - Every corner: the end of a read moves the held lines -132 to +95 mV
+       and leaves the parked gates off VBP.
+     - high
+     - The precharge and its hold switches close at tap 3, SE_N rises with
+       them, and the word line falls at tap 3b while the hold has the lines.
+     - column_read and access benches, windows W5 to W7. Outcome:
+       the word-line fall and SE-fall windows stay within 27 mV at every corner (access runs of the CI run of 917f1df); the hold window still carries the sag of the word-line rise (67 to 139 mV).
+   * - R23
+     - tt and ff: the word line outruns the loop (-137 / -122 mV before SAE),
+       and SAE does not wait for the ramp.
+     - high
+     - Not fixed. Ramp currents of 1, 0.75 and 0.5 times the present one,
+       each with SAE set for 20 mV on the latch inputs, were measured as a
+       frontier (design notes): no ramp within the access budget holds 40 mV
+       at tt or ff, and the loop would have to answer about 3.5 times faster.
+       The eleven-stage SAE chain stays.
+     - column_read bench, window W4, and access bench. Outcome: the word-line rise window is 93 to 145 mV with the extracted column (access runs of the CI run of 917f1df); bitline_excursion missed and listed.
+   * - R24
+     - tt: SE stays up 2.3 ns, to the end of the cycle; the sense stages take
+       15 pJ of the 29.0 pJ a read.
+     - high
+     - SE_N rises at tap 3, once the comparator has resolved; the mirror
+       branches stop with it.
+     - macro bench, read_energy at tt, and a one-column read with a supply
+       for each block (README). Outcome: SE is up 1.77 ns at tt in the one-column read against 2.28 ns, but the macro read costs 33.0 pJ at tt against 29.0 pJ (macro runs of the CI run of 917f1df), because the hold, the wider feed switches, the start logic and the restore cost more than SE saves; read_energy missed and listed.
+   * - R25
+     - ss, -40 C: the latch inputs carry a 49 um trunk, and the mirror drain
+       does not follow the feed drain.
+     - medium
+     - Not changed in this cut; the offset and the latch follow as their own
+       step.
+     - offset bench at ss, 30 samples. Outcome: 30 samples at ss give mean and 3 sigma of -28.0 to +12.7 % at -40 C and -23.9 to +7.3 % at 105 C (offset runs of the CI run of 917f1df); sense_offset met.
+   * - R26
+     - The macro runs set the CI time (84.9 minutes).
+     - medium
+     - Shorter SE and quieter edges leave the solver fewer points a read; no
+       corner, cycle or word was removed.
+     - the clean-clone CI time and the core-minute table in the README.
+       Outcome: the clean-clone run of 917f1df took 88.4 minutes and 650 core-minutes, longer than the 84.9 minutes of 839a39a; ci_time listed.
+   * - R27
+     - ss: a slower word-line ramp does not fit its step of the access
+       budget.
+     - medium
+     - The ramp is unchanged (see R23); SE still comes 0.9 ns after CLK at
+       ss.
+     - access bench at ss, both temperatures. Outcome: 3.89 ns at ss, -40 C and 3.87 ns at 105 C (access runs of the CI run of 917f1df); read_access missed and listed.
+   * - R28
+     - No end of the read meets both the window budget and the SE budget.
+     - high
+     - The stiff hold of R21 doubles as the hold at the decision: it closes
+       with the precharge at tap 3, SE_N rises with it, and the word line
+       falls fast one gate later; the hold stays on through the idle time.
+     - column_read bench, W5 to W7 at every corner, and read_energy.
+       Outcome: closing to SE falling within -2 to +22 mV at tt on the schematic one-column read, and the word-line fall and SE-fall windows within 27 mV at every corner in the access runs of the CI run of 917f1df; the window from SAE to the closing still carries the rise's sag.
+   * - R29
+     - A read after a read: parking the cell-side gates pulls VBP 29 to
+       121 mV off.
+     - high
+     - Eight replica copies, switched at the sink's drain, run for about
+       2.5 ns after SE falls, timed by a chain of six delay cells.
+     - access bench, parked gates against VBP (park_recovery). Outcome:
+       the parked gates stand 11 to 58 mV off VBP at every read after the first (access runs of the CI run of 917f1df), against 29 to 121 mV; park_recovery still missed and listed.
+   * - R30
+     - The quiet-start rule misses the switched drains and the Miller plate.
+     - high
+     - The bleed and tail drains are primed from VDD between SE_N and SE,
+       the bleed switch is 1 um so the bleed stays saturated (its drain at
+       0.29 V at ss), and the Miller plate stays within 20 mV of VCLAMP
+       through the start. The amplifier's source node is not parked; the
+       stiff hold absorbs its coupling.
+     - column_read bench, windows W1 to W3 at every corner. Outcome:
+       the start window stays within 26 mV at every corner (access runs of the CI run of 917f1df); the release window is still 66 to 109 mV, which the amplifier's DC error (R20) and the loop's speed leave.
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.
