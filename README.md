@@ -4,7 +4,7 @@ heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a m
 
 The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 49 degrees of phase margin.
 
-A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 2.6 % of a whole-macro read on transistors. A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
+A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
 Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
