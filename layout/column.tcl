@@ -459,8 +459,7 @@ set sizes {
     M1 {2 0.5}  M2 {2 0.5}  MTS {2 0.13}  MT {12 1}  MBS {1 0.13}  MB {8 2}
     MPN {4 0.13}  MXN {4 0.13}  MPP {4 0.13}  MXP {4 0.13}  MCS {2 0.13}
     MCP {0.3 0.13}  MSW {16 0.13}  MSL {6 0.13}  MIP {6 0.13}  MIN {3 0.13}
-    MSP {3 0.13}  MSN {1.5 0.13}  MKP {3 0.13}  MKN {1.5 0.13}
-    MRPA {3 0.13}  MRPB {3 0.13}  MRNA {1 0.13}  MRNB {1 0.13}
+    MSP {3 0.13}  MSN {1.5 0.13}  MRPA {3 0.13}  MRNA {1 0.13}
     MBV {1.5 0.13}  MTV {0.5 0.13}
     RZ {0.5 12}
     MI1P {2 0.13}  MI1N {1 0.13}  MRP1 {2 0.13}  MRN1 {1 0.13}
@@ -530,6 +529,9 @@ row n [list \
     [list n {*}[finger MBS] {BDB START BLB}] {tie}]
 
 # local enables: START, PARK, PRIME and SEL_N
+# The START and PARK inverters share one diffusion of each kind, and the NOR's
+# series and parallel pairs are one stack each, so MKP, MKN, MRPB and MRNB are
+# drawn at the sizes of MSP, MSN, MRPA and MRNA, which equal them.
 row n [list \
     [list n {*}[finger MSN] {PARK SE VSS SE_N START}] \
     [list n {*}[finger MIN 2] {SEL_N START VSS START SEL_N}] \
