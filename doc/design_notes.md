@@ -1,9 +1,10 @@
 # Design notes
 
 Each failure met while building the macro, with its cause and its fix. The
-third cut (start and end of the read, VBP restore, word-line frontier) comes
-first, then the model, controller and flow, then the second cut (read order,
-sense stage, latch and word line), then the first cut. Figures of the third
+drawn clamp loop and the return from standby come first, then the third cut
+(start and end of the read, VBP restore, word-line frontier), then the model,
+controller and flow, then the second cut (read order, sense stage, latch and
+word line), then the first cut. Figures of the third
 cut come from `signoff sim` runs of the one-column read (`column_read` of
 `signoff/column.toml`, five reads, each after a write of opposite data or a
 change of data), on the schematic column unless they say extracted, and from
@@ -12,6 +13,55 @@ a figure gives three values they are ss, tt and ff. Earlier figures of the
 one-column read deck were read off a development copy of the column bench
 (control block, decoder, bias and one column with its wire estimates) run
 with ngspice at the named corner.
+
+## Drawn clamp loop
+
+**The drawn loop had 38 degrees where the schematic had 53.** No bench broke
+the loop of the drawn column: the loop bench instantiates the schematic
+leaves with 12 fF of wire on each bitline. `bench/loop_drawn.tcl` now copies
+the column from the netlist that signoff gives it, moves the gates of the
+amplifier input devices (the only devices with a gate on a bitline) to ports
+of their own, and breaks each loop there, one side driven at a time, with
+the read cell storing 0 and 1 (row clamp_stability_drawn of
+`signoff/column.toml`). On the slice of b444994 the worse side, always the
+line that carries only the bleed, had 38.5 degrees at ff, 39.3 at sf, 44.9 at
+tt, 57.7 at ss and 66.1 at fs, against 52.7 to 82.7 for the schematic
+column in the same bench (`signoff sim` runs of loop_drawn, extracted and
+with --schematic).
+
+**Taking the loop nodes away from the bitlines did not move the margin.**
+The extracted slice had 15 fF from FG to BL, 21 fF from FGB to BL and 14 fF
+from X to BLB, all from Metal4 trunks side by side. With the trunks placed
+so that FG, FGB, X and XB run only beside supplies, biases and enables, those
+couplings fell to 5 fF or less, and the worse side went to 37.5 to 65.7
+degrees, no better. Taking the coupling capacitors out of the extracted
+netlist of that placement one group at a time (sf, scratch runs) showed why:
+without any wiring capacitance the loop has 54.8 degrees, without that of FG and FGB
+42.7, without that of X and XB 42.5, and without that of BL and BLB 45.7.
+It is the load, about 60 fF of wiring on each bitline and 30 to 50 fF on
+each of FG, FGB, X and XB, not the coupling, that takes the margin; the
+compensation was sized for the 12 fF of the schematic estimate.
+
+**Moving the latch trunks lost reads at ff.** The first new placement also
+moved IN, INB and the latch's own nets. INB then ran beside HDR_N, which
+switches as the latch fires, and the one-column read returned the wrong data
+in two of five reads at ff. Fix: the trunks of the latch keep their places,
+and only the trunks of the sense stage moved.
+
+**Fix: the Miller capacitor sized for the drawn load.** A sweep on the
+extracted netlist of that placement at all five corners (scratch runs) gave the worse side
+49.9 / 55.1 degrees (sf / ff) with the capacitor 6.5 x 11 um, 51.3 / 59.9 at
+6.5 x 12.5 um, and 58.8 / 57.1 at 6.5 x 12.5 um with the nulling resistor
+cut from 12 to 10 um; a longer resistor helps ff and costs sf (44.4 degrees
+at 14 um), a shorter one the reverse. The capacitor is 6.5 um across the
+slice, the most that its Metal5 frame allows, and 12.5 um along it, and RZ
+is 10 um. On the drawn slice with the new trunk placement the worse side has
+56.4 degrees at ff, 58.1 at sf, 66.0 at tt, 80.9 at ss and 79.8 at fs;
+the schematic loop bench, now with 60 fF of wire on each bitline, has 64.1
+to 94.0 degrees. On the bleed-only side the loop's unity-gain frequency at
+ff fell from 211 to 231 MHz to 170 to 174 MHz. The one-column read, extracted, kept 5 of 5 reads at ss, tt and ff,
+and its worst excursion went from 102 / 129 / 179 mV to 88 / 118 / 191 mV
+(`signoff sim` runs of column_read on b444994 and on the new slice).
 
 ## Third cut
 
