@@ -3,7 +3,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell precharge write_driver sense_stage sense_latch predecoder wl_driver
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
-STIMULI  := $(addprefix build/bench/,$(addsuffix .spice,macro access standby column))
+STIMULI  := $(addprefix build/bench/,$(addsuffix .spice,macro access standby column wake))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist stimulus layout rules test check curves clean

@@ -13,8 +13,8 @@ module bist_tb;
     // the edge itself and break the macro's hold checks.
     localparam real LAUNCH = 0.3;
 
-    // VBN needs about 0.5 us after IBN rises before the first read.
-    localparam real BIAS_SETTLE = 600.0;
+    // The bias needs 1 us after IBN rises before the first access.
+    localparam real BIAS_SETTLE = 1100.0;
 
     // The last element (r0) starts at this operation.
     localparam int LAST_ELEMENT_START = 144;

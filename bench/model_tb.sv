@@ -52,9 +52,9 @@ module model_tb;
         vclamp = vdd - 0.25;
         ibn = 10e-6;
 
-        // reset, and the bias settled before the first read
+        // reset, and the bias settled before the first access
         #1 rst_n = 1'b0;
-        #600 rst_n = 1'b1;
+        #1100 rst_n = 1'b1;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         wait (done);

@@ -14,6 +14,9 @@ set first_edge(access) 10e-9
 set first_edge(standby) 10e-9
 set first_edge(column) 10e-9
 set first_edge(model) 3e-9
+# bench/wake.sp turns IBN on at 10 ns; its first edge comes the datasheet's
+# wait after that
+set first_edge(wake) [expr {10e-9 + 1.0e-6}]
 set settle 1e-9
 set strobe 9e-9
 
@@ -76,6 +79,16 @@ proc schedule_column {} {
         [list r 14 $one] [list w 13 $zero] [list r 14 $one] [list r 15 $zero]]
 }
 
+# Return from standby on one drawn column: with the bias collapsed and IBN
+# back on, a read of word 15, a write of zero into word 14 and of one into
+# word 13, each the opposite of what it holds, and the reads that show whether
+# the writes took. Words 13 to 15 start from .ic in the deck.
+proc schedule_wake {} {
+    set one [string repeat 1 16]
+    set zero [string repeat 0 16]
+    return [list [list r 15 $one] [list w 14 $zero] [list w 13 $one] [list r 14 $zero] [list r 13 $one]]
+}
+
 # Standby: CS low and the clock stopped, as the SoC leaves the macro, so the
 # supply current is leakage alone (op hold: no clock edge in that period). The
 # cells start from the checkerboard through .ic, because an operating point
@@ -125,7 +138,7 @@ proc pwl {points} {
 }
 
 if {$argc != 2 && $argc != 4} {
-    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|model|standby|column OUT ?FIRST_WORD WORDS?"
+    puts stderr "usage: tclsh bench/stimulus.tcl macro|access|model|standby|column|wake OUT ?FIRST_WORD WORDS?"
     exit 2
 }
 lassign $argv name out first count

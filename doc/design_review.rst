@@ -141,8 +141,9 @@ the outcome says so.
    * - R12
      - IBN alone is twice the standby stretch limit.
      - low
-     - Standby is defined with IBN off. VBN needs about 0.5 us after IBN
-       returns before the first read, which the model checks.
+     - Standby is defined with IBN off. The bias needs 1 us after IBN
+       returns before the first access, read or write, which the model
+       checks.
      - standby bench with IBN off and the clock stopped, at ff. Outcome:
        21.3 uA against the 5 uA stretch limit, printed and not gating.
    * - R13

@@ -27,7 +27,7 @@ module heath_clamp (
     localparam real ClampBelowVdd = 0.25;
     localparam real ClampTolerance = 0.05;
     localparam real BiasMinimum = 8.0e-6;
-    localparam real BiasSettleNs = 500.0;
+    localparam real BiasSettleNs = 1000.0;
 
     bit configured = 0;
 
@@ -218,8 +218,8 @@ module heath_clamp (
         check_sample("A", $isunknown(A), a_changed_ns, t_setup_a_ns);
         if (may_write) check_sample("D", 1'b0, d_changed_ns, t_setup_d_ns);
 
+        check_bias(1);
         store();
-        if (may_read) check_bias(1);
         fork deliver(cycle); join_none
     endtask
 
@@ -227,7 +227,7 @@ module heath_clamp (
         if (!may_write) return;
         if (a_bad || we_bad)
             foreach (mem[word]) mem[word] = 'x;
-        else if (cs_bad || d_bad || cycle_bad)
+        else if (cs_bad || d_bad || cycle_bad || bias_bad)
             mem[cycle_a] = 'x;
         else
             mem[cycle_a] = cycle_d;
@@ -282,12 +282,17 @@ module heath_clamp (
             violation("bias", "IBN", $sformatf("%.2f uA, needs %.2f uA", IBN * 1.0e6, BiasMinimum * 1.0e6));
         end else if (at_edge && $realtime - ibn_rise_ns < BiasSettleNs) begin
             bias_bad = 1;
-            violation("bias settling", "IBN", $sformatf("rose at %.3f ns, reads from %.3f ns",
+            violation("bias settling", "IBN", $sformatf("rose at %.3f ns, accesses from %.3f ns",
                                                         ibn_rise_ns, ibn_rise_ns + BiasSettleNs));
         end
     endfunction
 
-    always @(VCLAMP or IBN) if (may_read && !delivered) check_bias(0);
+    // A bias that goes wrong while a cycle is in flight spoils its read and
+    // its write alike.
+    always @(VCLAMP or IBN) if (!delivered && !bias_bad) begin
+        check_bias(0);
+        if (bias_bad) store();
+    end
 
     // energy
     integer reads = 0;

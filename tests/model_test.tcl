@@ -35,7 +35,7 @@ proc model_energy {output} {
     return {"" "" ""}
 }
 
-# basic: eight reads and three writes at two access times and two energies
+# basic: nine reads and four writes at two access times and two energies
 lassign [model_run $model_binary +case=basic +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.2] code output
 check "model starts with Q unknown" {$code == 0 && [figure $output q_initial] eq "xxxx"} "exit $code, $output"
 check "model reads back a written word" {[figure $output q_first] eq "a5c3"} $output
@@ -46,21 +46,23 @@ check "model reads a second and a rewritten word" \
     {[figure $output q_second] eq "5a3c" && [figure $output q_third] eq "ffff"} $output
 check "model returns X before the bias has settled" \
     {[figure $output q_unsettled] eq "xxxx" && [regexp -line {^heath_clamp: bias settling IBN at 25\.000 ns} $output]} $output
+check "model stores X for a write before the bias has settled" \
+    {[figure $output q_early_write] eq "xxxx" && [regexp -line {^heath_clamp: bias settling IBN at 15\.000 ns, rose at 0\.000 ns, accesses from 1000\.000 ns, word 5 unknown$} $output]} $output
 lassign [model_energy $output] reads writes energy
-check "model counts reads and writes" {$reads == 8 && $writes == 3} $output
-check "model read energy is eight reads of 28.77 pJ" {$energy ne "" && abs($energy - 230.16) < 0.001} $output
+check "model counts reads and writes" {$reads == 9 && $writes == 4} $output
+check "model read energy is nine reads of 28.77 pJ" {$energy ne "" && abs($energy - 258.93) < 0.001} $output
 
 lassign [model_run $model_binary +case=basic +t_access_ns=3.89 +e_read_pj=13.5 +vdd=1.08] code output
 check "model drives Q at the access time (3.89 ns)" {$code == 0 && [figure $output access_ns] eq "3.890"} "exit $code, $output"
 check "model reads back at 1.08 V" {[figure $output q_first] eq "a5c3"} $output
 lassign [model_energy $output] reads writes energy
-check "model read energy is eight reads of 13.5 pJ" {$energy ne "" && abs($energy - 108.0) < 0.001} $output
+check "model read energy is nine reads of 13.5 pJ" {$energy ne "" && abs($energy - 121.5) < 0.001} $output
 
 # setup of A: 0.080 ns meets the 0.07 ns default, 0.040 ns does not
 lassign [model_run $model_binary +case=setup_a +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.2] code output
 check "model reads with A set up 0.080 ns ahead" {$code == 0 && [figure $output q_setup_met] eq "a5c3"} "exit $code, $output"
 check "model returns X with A set up 0.040 ns ahead" {[figure $output q_setup_missed] eq "xxxx"} $output
-check "model reports the setup of A" {[regexp -line {^heath_clamp: setup A at 555\.000 ns} $output]} $output
+check "model reports the setup of A" {[regexp -line {^heath_clamp: setup A at 1055\.000 ns} $output]} $output
 check "model reports nothing else in the setup case" {[llength [regexp -all -line -inline {^heath_clamp: [a-z ]+ [A-Z]+ at} $output]] == 1} $output
 check "model keeps the word after a bad read" {[figure $output q_after] eq "a5c3"} $output
 
@@ -68,13 +70,13 @@ check "model keeps the word after a bad read" {[figure $output q_after] eq "a5c3
 lassign [model_run $model_binary +case=hold_d +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.2] code output
 check "model stores D held 0.200 ns" {$code == 0 && [figure $output q_hold_met] eq "1234"} "exit $code, $output"
 check "model stores X with D held 0.100 ns" {[figure $output q_hold_missed] eq "xxxx"} $output
-check "model reports the hold of D" {[regexp -line {^heath_clamp: hold D at 535\.100 ns} $output]} $output
+check "model reports the hold of D" {[regexp -line {^heath_clamp: hold D at 1035\.100 ns} $output]} $output
 check "model spoils only the written word" {[figure $output q_other] eq "5a3c"} $output
 
 # VCLAMP 100 mV low fails, 30 mV high is inside the 50 mV window
 lassign [model_run $model_binary +case=clamp +clamp_offset_v=-0.1 +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.08] code output
 check "model returns X with VCLAMP 100 mV low" {$code == 0 && [figure $output q_clamp] eq "xxxx"} "exit $code, $output"
-check "model reports VCLAMP" {[regexp -line {^heath_clamp: clamp level VCLAMP at 525\.000 ns} $output]} $output
+check "model reports VCLAMP" {[regexp -line {^heath_clamp: clamp level VCLAMP at 1025\.000 ns} $output]} $output
 check "model reads again once VCLAMP is back" {[figure $output q_restored] eq "a5c3"} $output
 lassign [model_run $model_binary +case=clamp +clamp_offset_v=0.03 +t_access_ns=2.45 +e_read_pj=28.77 +vdd=1.08] code output
 check "model reads with VCLAMP 30 mV high" {$code == 0 && [figure $output q_clamp] eq "a5c3"} "exit $code, $output"

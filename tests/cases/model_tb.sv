@@ -14,6 +14,9 @@ module model_tb;
 
     heath_clamp dut (.CLK, .CS, .WE, .A, .D, .Q, .VCLAMP, .IBN);
 
+    // cycles of 10 ns that cover the model's wait for the bias after IBN rises
+    localparam integer SettleCycles = 100;
+
     string name;
     real   vdd;
     real   clamp_offset_v = 0.0;
@@ -87,8 +90,11 @@ module model_tb;
             write(4'd5, 16'ha5c3);
             read(4'd5);
             $display("q_unsettled = %h", Q);
-            idle(50);
+            idle(SettleCycles);
             write(4'd6, 16'h5a3c);
+            read(4'd5);
+            $display("q_early_write = %h", Q);
+            write(4'd5, 16'ha5c3);
             read(4'd5);
             $display("access_ns = %.3f", first_change_ns - edge_ns);
             $display("q_events = %0d", q_events);
@@ -101,9 +107,9 @@ module model_tb;
             read(4'd5);
             $display("q_third = %h", Q);
             repeat (4) read(4'd6);
-            $display("reads_done = 8");
+            $display("reads_done = 9");
         end else if (name == "setup_a") begin
-            idle(50);
+            idle(SettleCycles);
             write(4'd5, 16'ha5c3);
             write(4'd6, 16'h5a3c);
             late_read(4'd5, 0.080);
@@ -114,7 +120,7 @@ module model_tb;
             read(4'd5);
             $display("q_after = %h", Q);
         end else if (name == "hold_d") begin
-            idle(50);
+            idle(SettleCycles);
             write(4'd6, 16'h5a3c);
             early_write(4'd7, 16'h1234, 0.200);
             early_write(4'd5, 16'ha5c3, 0.100);
@@ -125,7 +131,7 @@ module model_tb;
             read(4'd6);
             $display("q_other = %h", Q);
         end else if (name == "clamp") begin
-            idle(50);
+            idle(SettleCycles);
             write(4'd5, 16'ha5c3);
             VCLAMP = vdd - 0.25 + clamp_offset_v;
             read(4'd5);

@@ -86,7 +86,7 @@ SE is up 1.77 ns at tt in the extracted deck, against 2.28 ns in the second cut.
 
 ## Timed model
 
-`model/heath_clamp.sv` has the macro's pins, with VCLAMP and IBN as real inputs in volts and amperes. It stores the 256 bits, drives Q the corner's access time after the clock edge and holds it until the next read. It checks the setup and hold of A, CS, WE and D, the clock high time, the period, VCLAMP within 50 mV of VDD - 0.25 V, and IBN at 8 uA or more and settled for 0.5 us. A violated check puts X on Q or on the words that it touches and prints a line that starts with `heath_clamp:`. The access time, read energy and supply come in as plusargs (`+t_access_ns`, `+e_read_pj`, `+vdd`) and are required; the setup and hold default to the datasheet's figures.
+`model/heath_clamp.sv` has the macro's pins, with VCLAMP and IBN as real inputs in volts and amperes. It stores the 256 bits, drives Q the corner's access time after the clock edge and holds it until the next read. It checks the setup and hold of A, CS, WE and D, the clock high time, the period, VCLAMP within 50 mV of VDD - 0.25 V, and IBN at 8 uA or more and settled for 1 us, in every cycle, read or write. A violated check puts X on Q or on the words that it touches and prints a line that starts with `heath_clamp:`. The access time, read energy and supply come in as plusargs (`+t_access_ns`, `+e_read_pj`, `+vdd`) and are required; the setup and hold default to the datasheet's figures.
 
 The model bench (`bench/model.tcl`) makes those figures at each corner from three ngspice runs, all on the history of the access bench's slowest read at ss (a write of zeros into word 12, a read of ones from word 14, then the timed read of zeros from word 15):
 
@@ -140,7 +140,7 @@ The figures are the bist and flow runs of the clean-clone run of 839a39a; the ce
 | IBN | analog input | 10 uA sunk into the bias diode; may be off in standby |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge of CLK and stay closed until the cycle has ended, however short the high phase of the clock. After IBN returns from standby, VBN needs about 0.5 us before the first read.
+A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge of CLK and stay closed until the cycle has ended, however short the high phase of the clock. After IBN returns from standby, the bias needs 1 us before the first access, read or write: at 0.5 us neither VBN nor VBWP, which sets the word line's rise, has settled, and a write at 0.51 us was lost at tt (wake bench, design notes).
 
 Setup and hold at the rising edge of CLK, in ns, from `signoff sim` runs of the setup_hold bench at each corner on the circuit of 839a39a, schematic (searches of 8 halvings, in steps of 6 ps for setup and 8 ps for hold, each figure the safe end of its search; times between the 50 % points of the source edges, every pin behind 1 kohm with 50 ps edges). A negative setup means that the pin may still change that long after the edge. CS and WE pass through the same latches as A, on the same enable, and were not measured on their own. Rows of our own hold every corner to the datasheet's figures in the last line, which the model's timing checks and the controller's output delays also use.
 

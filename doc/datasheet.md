@@ -43,7 +43,7 @@ There is no column multiplexer, so each column carries one data bit. The control
 | VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
 | VCLAMP | VDD - 0.25 V within 50 mV; the benches drive it behind 100 ohm |
-| IBN | 10 uA; after it returns from standby, 0.5 us before the first read |
+| IBN | 10 uA; after it returns from standby, 1 us before the first access, read or write: every access of the wake bench was right at that wait at all five corners, while at 0.51 us a write was lost at tt (wake runs, extracted column) |
 | Inputs | every bench drives them behind 1 kohm with 50 ps edges |
 | Q load | a kit gate and 10 fF of wire in every bench |
 

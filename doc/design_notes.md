@@ -63,6 +63,35 @@ ff fell from 211 to 231 MHz to 170 to 174 MHz. The one-column read, extracted, k
 and its worst excursion went from 102 / 129 / 179 mV to 88 / 118 / 191 mV
 (`signoff sim` runs of column_read on b444994 and on the new slice).
 
+## Return from standby
+
+**A write 0.51 us after IBN returned was lost.** The datasheet asked 0.5 us
+after IBN returns before the first read and nothing before a write, and the
+model checked the bias on reads only. The wake bench (`bench/wake.sp` in
+`signoff/column.toml`: the drawn column, control block, decoder and bias,
+with the other fifteen columns' tails and bleeds on VBN as devices, started
+from the bias block's own operating point with IBN at 0 and IBN stepped to
+10 uA at 10 ns) read word 15 right at 0.51 us after IBN, but the write of a
+zero over a one at 0.52 us did not take at tt: VBN was 0.381 V against
+0.416 V at 1 us, and VBWP, the gate of the word-line rise sources, 0.606 V
+against 0.503 V. Cause: 10 uA charges VBN's decoupling
+and the tail and bleed gates of sixteen columns, about 14 pF, in about
+0.5 us, and VBWP, mirrored from VBN through its own diode and decoupling,
+only starts to fall once VBN is near its level. Fix: the datasheet asks 1 us
+before the first access, read or write, and the model's bias check applies
+to every cycle; a write before the bias has settled leaves its word unknown.
+At 1 us every read, both writes and their read-backs were right at all five
+corners, with VBWP moving by at most 1.7 mV over the first three edges and
+the written word line reaching 1.09 to 1.27 V (`signoff sim` runs of the wake
+bench). No circuit change was tried.
+
+**The wake bench stopped on CLK with long steps.** Steps of up to 1 ns for
+the idle microsecond stopped with 'timestep too small' on CLK at tt and ss
+with trap, lost the operating point at -40 C with trap at reltol 2e-4, and
+stopped at tt with gear. The bench keeps the one-column read's 0.1 ns step
+limit, at about 10 minutes of CPU a corner. A read that the run never reaches
+now counts as wrong.
+
 ## Third cut
 
 **Every window of the read was over its budget.** The one-column read of the
