@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 49 degrees of phase margin.
+The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 56.4 degrees of phase margin on the drawn column, extracted (loop_drawn bench), and at least 64.1 degrees on the schematic leaves with 60 fF of wire on each bitline (loop bench), in `signoff sim` runs of commit 3c5f0de at all five corners.
 
 A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
@@ -49,7 +49,7 @@ From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, 
 | Word lines raised other than the addressed one, or the addressed one missing, over six cycles | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.5799 | ns | tt | 0.5799 | 1.04 | met |
 | Enables raised out of turn | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Enables or word lines raised after power-up before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Enables or word lines raised from 5 to 9.9 ns after a 1 ns supply ramp with CS low, before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Setup and hold of A and D (four rows of our own) | datasheet figures |  | ns | sf |  |  | no value at sf (see below) |
 | Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.412 | ns | tt | 2.412 | 2.412 | met |
 
@@ -136,7 +136,7 @@ The figures are the bist and flow runs of the clean-clone run of 839a39a; the ce
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
 | Q[15:0] | output | Read data, held until the next read |
-| VCLAMP | analog input | Clamp level, VDD - 0.25 V, from the SoC's reference |
+| VCLAMP | analog input | Clamp level, VDD - 0.25 V, from the SoC's reference through 100 ohm or less; it draws the 30 uA of the VBC bias and recharges the bitlines after each write |
 | IBN | analog input | 10 uA sunk into the bias diode; may be off in standby |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 

@@ -32,7 +32,7 @@ There is no column multiplexer, so each column carries one data bit. The control
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
 | Q[15:0] | output | read data, held until the next read |
-| VCLAMP | analog input | clamp level, VDD - 0.25 V from the SoC's reference |
+| VCLAMP | analog input | clamp level, VDD - 0.25 V from the SoC's reference, through 100 ohm or less; it draws the 30 uA of the VBC bias and recharges the bitlines after each write |
 | IBN | analog input | 10 uA sunk into the bias diode; may be off in standby |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -42,7 +42,7 @@ There is no column multiplexer, so each column carries one data bit. The control
 |---|---|
 | VDD | 1.08 to 1.32 V |
 | Temperature | -40 to 105 C |
-| VCLAMP | VDD - 0.25 V within 50 mV; the benches drive it behind 100 ohm |
+| VCLAMP | VDD - 0.25 V within 50 mV, from a source of 100 ohm or less (it supplies the 30 uA VBC bias and recharges the bitlines after each write); every figure here holds for that drive |
 | IBN | 10 uA; after it returns from standby, 1 us before the first access, read or write: every access of the wake bench was right at that wait at all five corners, while at 0.51 us a write was lost at tt (wake runs, extracted column) |
 | Inputs | every bench drives them behind 1 kohm with 50 ps edges |
 | Q load | a kit gate and 10 fF of wire in every bench |
@@ -51,7 +51,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, with the worst-case resisto
 
 ## Cycle timing
 
-A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge and stay closed until the cycle has ended, however short the high phase is. The precharge, with its 6 um hold switches on the same gates, holds both bitlines at VCLAMP while the macro is idle. A read lowers SE_N, which powers the feeds and, through an inverter in each sense stage, starts the tails, bleeds and amplifier loads, while a short pulse charges the bleed and tail drains from VDD; SE rises two gates later and opens the parks of the feed gates. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back and SE_N rises, at tap 3b the word line falls, and for about 2.5 ns after SE falls eight copies of the VBP replica bring VBP back to its level. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, and drops WDE after the word line has fallen; the precharge closes again at the end of the cycle.
+A, CS, WE and D are held in latches that are transparent only while CLK is low and no cycle is running, so they are sampled at the rising edge and stay closed until the cycle has ended, however short the high phase is. The precharge, with its 6 um hold switches on the same gates, holds both bitlines at VCLAMP while the macro is idle. A read lowers SE_N, which powers the feeds and, through an inverter in each sense stage, starts the tails, bleeds and amplifier loads, while a short pulse charges the bleed and tail drains from VDD; SE rises two gates later and opens the parks of the feed gates. At tap 0 of the delay chain the precharge releases the lines, at tap 1 the word line starts to rise at a fixed 80 uA from the IBN reference, and at tap 2 SAE fires. At tap 3 the precharge takes the lines back and SE_N rises, at tap 3b the word line falls, and for about 2.5 ns after SE falls eight copies of the VBP replica bring VBP back to its level. A write releases the precharge at the clock edge, raises WDE only after that, pulses the word line, and drops WDE after the word line has fallen; the precharge closes again at the end of the cycle. A cycle can run while the supply ramps: with CS and WE high, the word on D can be written into a row before the first clock edge.
 
 | Parameter | Min | Max | Unit | Source |
 |---|---|---|---|---|
@@ -124,7 +124,8 @@ The read energy misses the 15 pJ of the specification. The README splits a read 
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side | 49.3 to 83.0 deg | loop runs of the CI run |
+| Clamp loop phase margin, worse side, drawn column, extracted | 56.4 to 80.9 deg | loop_drawn runs (`signoff sim`, commit 3c5f0de) |
+| Clamp loop phase margin, worse side, schematic leaves with 60 fF of wire on each bitline | 64.1 to 94.0 deg | loop runs (`signoff sim`, commit 3c5f0de) |
 | Bitline excursion from the clamp level during a read | 93.2 to 144.8 mV, extracted | access runs of the CI run |
 | Input-referred offset, ss, -40 C, 30 samples | mean -7.7 %, mean and 3 sigma -28.0 to +12.7 % of the cell current | offset runs of the CI run |
 | Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
