@@ -47,11 +47,10 @@ xcell15 bl blb 0 vdd 0 bitcell
 * stepping, so QB is held at the supply instead. It carries no current in
 * this state and leaves Q and the read current alone.
 rhold xcell0.qb vdd 1k
-* wiring of each bitline: the extracted slice has 56 to 70 fF on each
-cbl_far bl 0 30f
-cbl_near bl 0 30f
-cblb_far blb 0 30f
-cblb_near blb 0 30f
+cbl_far bl 0 6f
+cbl_near bl 0 6f
+cblb_far blb 0 6f
+cblb_near blb 0 6f
 
 * precharge and write driver off
 vpre_n pre_n 0 {vdd}

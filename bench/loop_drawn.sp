@@ -17,8 +17,8 @@ xbias ibn vbp vbc vbwp vclamp restore restore_n vdd 0 bias
 vrestore restore 0 0
 vrestore_n restore_n 0 {vdd}
 
-* enables of a read with the lines released: precharge off, SE high, SE_N
-* low, SAE and WDE low, each from a 1 kohm source
+* enables of a read with the lines released: precharge off, SE high and SE_N
+* low, each from a 1 kohm source; SAE, WDE and DL low
 vpre_n pre_n_source 0 {vdd}
 rpre_n pre_n_source pre_n 1k
 vpre pre_source 0 0
@@ -65,8 +65,8 @@ let blb_op = v(blb)
 echo "bl_op_v = $&bl_op"
 echo "blb_op_v = $&blb_op"
 * phase of each side's loop gain where it falls through 0 dB
-* A side whose gain never falls through 0 dB fails its measure, and the
-* lines below then stop the run before any margin is printed.
+* A side whose gain never falls through 0 dB fails its measure; its margin
+* is then not printed, and bench/loop_drawn.tcl fails the run.
 ac dec 100 1e6 1e11
 let gain_bl = -v(bl)/v(bls)
 let mag_bl = db(gain_bl)

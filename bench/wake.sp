@@ -14,13 +14,14 @@
 .include ../build/bench/wake.spice
 .csparam vhalf={vdd/2}
 
-* The operating point of the extracted column at ss stalls on sense nodes that
-* only leakage defines while SE is low; a 1 Tohm shunt on every node settles it.
+* With IBN off the bias nodes float as well as the sense nodes that only
+* leakage defines while SE is low, and the operating point at sf failed with a
+* 1 Tohm shunt on every node; a 1 Gohm shunt (1 nA at 1 V) settles it.
 * The run keeps the one-column read's 0.1 ns step limit through the idle
 * time: with steps of up to 1 ns, trap stopped with 'timestep too small' on
 * CLK at tt and ss, trap at reltol 2e-4 lost its operating point at -40 C,
 * and gear stopped at tt.
-.option rshunt=1e12
+.option rshunt=1e9
 
 VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}

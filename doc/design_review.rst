@@ -4,14 +4,15 @@ Design review
 The plan of heath-clamp was reviewed before any design work, by reviewers who
 saw only the requirements and the plan. Each finding below was worked by hand
 from the kit's models and Liberty. A second reading of the plan added the cases
-C1 to C4, the first transistor cut added R13 to R19, and the second cut R20 to R30. The table gives each
+C1 to C4, the first transistor cut added R13 to R19, the second cut R20 to R30, and the drawn column's loop and the return from standby R31 and R32. The table gives each
 failing case, its severity, what the design does about it now, and the test or
 run that covers it with its outcome. Every outcome comes from the whole run of
 ``.ci/run`` on a clean clone of commit 3660e3a (called the CI run below), with
 the drawn column extracted in the access, macro, standby and model benches,
 unless it names another run. The third cut's findings, R20 to R30, come from
 the review of the second cut and of the revised read path; their outcomes
-come from the clean-clone run of commit 917f1df, and the outcomes of R1 to R19
+come from the clean-clone run of commit 917f1df, those of R31 and R32 from
+`signoff sim` runs of the loop_drawn and wake benches, and the outcomes of R1 to R19
 and C1 to C4 were not brought up to that run. Where a figure comes from the clean-clone run of
 839a39a, which has the model's final history and ended SIGNOFF OPEN as well,
 the outcome says so.
@@ -320,6 +321,19 @@ the outcome says so.
        stiff hold absorbs its coupling.
      - column_read bench, windows W1 to W3 at every corner. Outcome:
        the start window stays within 26 mV at every corner (access runs of the CI run of 917f1df); the release window is still 66 to 109 mV, which the amplifier's DC error (R20) and the loop's speed leave.
+   * - R31
+     - Drawn column, ff, sf and tt: the clamp loop's worse side has 38.5 to
+       44.9 degrees.
+     - high
+     - None: a 6.5 x 12.5 um Miller capacitor gave 56.4 degrees, but
+       delayed the latch at ff.
+     - loop_drawn bench. Outcome: missed, listed.
+   * - R32
+     - tt: a write 0.51 us after IBN returned from standby was lost.
+     - medium
+     - The datasheet asks 1 us before any access; the model checks the bias
+       on writes too.
+     - wake bench. Outcome: 3 of 3 at every corner (signoff sim runs).
    * - C1
      - ss, 10 ns clock high for only 2 ns: the input latches open while WL is
        still high, a second word line rises.

@@ -461,7 +461,7 @@ set sizes {
     MCP {0.3 0.13}  MSW {16 0.13}  MSL {6 0.13}  MIP {6 0.13}  MIN {3 0.13}
     MSP {3 0.13}  MSN {1.5 0.13}  MRPA {3 0.13}  MRNA {1 0.13}
     MBV {1.5 0.13}  MTV {0.5 0.13}
-    RZ {0.5 10}
+    RZ {0.5 12}
     MI1P {2 0.13}  MI1N {1 0.13}  MRP1 {2 0.13}  MRN1 {1 0.13}
     MHP1 {1 0.13}  MHN1 {2 0.13}  MEP {1.2 0.13}  MEN {0.6 0.13}
     MRS1 {0.6 0.13}  MNA {1.5 0.4}  MPA {1 0.26}  MPH {2 0.13}  MO1P {2 0.13}
@@ -631,21 +631,17 @@ lappend ends BL $junction via3 BLB $junction via3 VCLAMP [expr {$ya + 0.22}] via
     VDD [expr {$array_y - 0.65}] via3 VSS [expr {$ys + 0.3}] -
 
 # trunks, each from its lowest track to its highest, with the Metal4 to
-# Metal5 vias of the capacitor plates. The x beside the right edge is outside
-# the capacitor islands, so no plate net may go there. No trunk of FG, FGB, X
-# or XB runs beside a bitline trunk or beside a node of the other side's loop:
-# their neighbours are supplies, biases and enables that stand still while the
-# loop regulates (the extracted slice then has at most 5 fF from FG or FGB to
-# its own bitline, against 15 and 21 fF to BL when FG and FGB ran beside it).
+# Metal5 vias of the capacitor plates. SE_N has the x beside the right edge,
+# which the capacitor islands do not reach, so no plate net may move there.
 set trunk_x {
-    VSS 0.55  TD 5.96  VBN 5.19  TDB 1.45  FG 2.94  CN 3.84
-    FGB 4.74  CNB 6.41  X 7.76  BL 2.04  VCLAMP 3.84  SE 2.49
-    XB 6.86  BLB 5.96  BD 5.19  BDB 1.00  VBP 4.29  SE_N 1.45
-    SEL_N 1.00  CT 1.00  CTB 1.00  VDD 7.31  LS 6.41  FS 1.00
-    START 4.29  PRIME 3.39  PARK 6.41  PRE_N 2.94  PRE 4.74  FSB 7.76
-    MD 6.86  MDB 4.29  IN 1.45  INB 1.00  HDR_N 3.39  SAE 2.49
-    SAE_D 2.94  RST 4.29  SAE_N 4.74  SD1 5.19  SD2 6.41  EN 4.74
-    DM 2.49  QS 4.29  Q 2.94
+    VSS 0.55  TD 3.39  VBN 1.0  TDB 4.29  FG 1.45  CN 2.94
+    FGB 2.49  CNB 4.74  X 6.41  BL 2.04  VCLAMP 3.84  SE 4.29
+    XB 3.39  BLB 5.96  BD 1.0  BDB 5.19  VBP 1.0  SE_N 7.76
+    SEL_N 4.74  CT 5.19  CTB 4.74  VDD 7.31  LS 1.0  FS 2.94
+    START 2.94  PRIME 6.86  PARK 1.0  PRE_N 2.94  PRE 4.74
+    FSB 3.39  MD 1.0  MDB 4.29  IN 1.45  INB 1.0  HDR_N 3.39
+    SAE 2.49  SAE_D 2.94  RST 4.29  SAE_N 4.74  SD1 5.19  SD2 6.41
+    EN 4.74  DM 2.49  QS 4.29  Q 2.94
 }
 set channels {}
 dict for {key xs} $tracks { dict lappend channels [lindex $key 1] [lindex $key 0] }

@@ -2,11 +2,11 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, and the clamp loop keeps at least 56.4 degrees of phase margin on the drawn column, extracted (loop_drawn bench), and at least 64.1 degrees on the schematic leaves with 60 fF of wire on each bitline (loop bench), in `signoff sim` runs of commit 3c5f0de at all five corners.
+The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, The clamp loop keeps at least 49.3 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline (CI run of 917f1df), but on the drawn column, extracted, its worse side has only 38.5 (ff), 39.3 (sf) and 44.9 (tt) degrees, and 57.7 (ss) and 66.1 (fs), against 45 (loop_drawn bench, `signoff sim` runs); the slice puts about 60 fF of wiring on each bitline.
 
 A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
-Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
+The drawn column's clamp loop misses 45 degrees at ff, sf and tt (listed; one attempt so far, design notes). Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -53,7 +53,7 @@ From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, 
 | Setup and hold of A and D (four rows of our own) | datasheet figures |  | ns | sf |  |  | no value at sf (see below) |
 | Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.412 | ns | tt | 2.412 | 2.412 | met |
 
-The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, the planted spacing fault is caught, and the one-column read returns 5 of 5 at every corner, with an excursion of 73.2 to 179.3 mV (missed). Reads of zeros stay within 46 to 89 mV; reads of ones reach 179 mV at ff between SAE and the precharge closing.
+The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, the planted spacing fault is caught, and the one-column read returns 5 of 5 at every corner, with an excursion of 73.2 to 179.3 mV (missed). Reads of zeros stay within 46 to 89 mV; reads of ones reach 179 mV at ff between SAE and the precharge closing. Two benches came after that run and ran as `signoff sim` runs on this circuit: loop_drawn breaks the clamp loop of the extracted column at its amplifier gates and finds 38.5 to 66.1 degrees on the worse side (missed at ff, sf and tt, listed), and the wake bench, which returns IBN after the bias has collapsed, reads all three words right at every corner with the first edge 1 us after IBN.
 
 Every read of the access bench returned the right data at every corner. Its runs printed the access time, the excursion and the worst of each window (the start up to 50 ps before the release, the release to the word line at 20 %, the word-line rise, the hold, the word-line fall and SE falling), and the parked gates against VBP at every read after the first (access runs of the run of 917f1df, second cut in brackets):
 
@@ -200,7 +200,7 @@ The loop, snm and wm figures come from `signoff sim` runs of a scratch configura
 
 ## Run time
 
-The clean-clone run of 917f1df took 88.4 minutes and 650 core-minutes of user time on an otherwise idle machine (`/usr/bin/time` around `.ci/run`), against 84.9 minutes and 628 core-minutes for 839a39a; the macro decks set it, and signoff started the last two macro corners about 45 minutes into the run. The table below gives the second cut's cost by bench and was not measured again.
+The clean-clone run of 917f1df took 88.4 minutes and 650 core-minutes of user time on an otherwise idle machine (`/usr/bin/time` around `.ci/run`), against 84.9 minutes and 628 core-minutes for 839a39a; the macro decks set it, and signoff started the last two macro corners about 45 minutes into the run. The wake bench came later: its five runs of about 10 minutes of CPU each run in the column configuration, before the macro configuration starts, so about 100 minutes are expected for the whole run. A clean-clone run of 5e73d48, with other runs of mine sharing the machine, had not ended after 116 minutes and was stopped, so no whole-run time was measured for it. The table below gives the second cut's cost by bench, with the two benches added since, and was not measured again.
 
 The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at tt took 1,324 s of CPU with the ramped power-up and gear at reltol 1e-4. It now starts from an operating point, with every cell set by .ic on its q node and the control block's idle state by .nodeset, so VBN and VCLAMP are settled at the first edge, and the decks run with trapezoidal integration at reltol 2e-4 and KLU: 649 s for the same part, 2.0 times cheaper, with all 256 bits correct and the read energy within 0.4 % of gear at 1e-4 from the same start (part runs at tt, on this cut's netlist before the column was drawn). The cheaper settings were chosen from a cut deck of one word and six cycles:
 
@@ -237,6 +237,8 @@ The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of 
 | control | 5 | 136 s at tt | about 11 |
 | setup_hold | 5 | 90 to 119 s | about 8 |
 | column_read (column.toml) | 5 | | about 6 |
+| wake (column.toml), 1 us of idle time at 0.1 ns steps and five cycles | 5 | about 10 minutes; five side by side on an otherwise idle machine took 12 minutes of wall time | about 50 |
+| loop_drawn (column.toml), two operating points and four AC sweeps | 5 | five side by side took 15 s of wall time | under 1 |
 | snm, wm (30 samples at five corners each) | 300 | | about 3 |
 | standby, loop, bist, flow | 12 | flow 88 s | about 4 |
 | faults: sae_driver_small (model at tt), miller_cap_small (loop), bist_down_short, bitcell_m2_spacing (DRC) | | | about 6 |

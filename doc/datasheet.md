@@ -124,14 +124,16 @@ The read energy misses the 15 pJ of the specification. The README splits a read 
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side, drawn column, extracted | 56.4 to 80.9 deg | loop_drawn runs (`signoff sim`, commit 3c5f0de) |
-| Clamp loop phase margin, worse side, schematic leaves with 60 fF of wire on each bitline | 64.1 to 94.0 deg | loop runs (`signoff sim`, commit 3c5f0de) |
+| Clamp loop phase margin, worse side, drawn column, extracted | 38.5 (ff) to 66.1 (fs) deg; below 45 at ff, sf and tt | loop_drawn runs (`signoff sim`) |
+| Clamp loop phase margin, worse side, schematic leaves with 12 fF of wire on each bitline | 49.3 to 83.0 deg | loop runs of the CI run |
 | Bitline excursion from the clamp level during a read | 93.2 to 144.8 mV, extracted | access runs of the CI run |
 | Input-referred offset, ss, -40 C, 30 samples | mean -7.7 %, mean and 3 sigma -28.0 to +12.7 % of the cell current | offset runs of the CI run |
 | Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
 | Write margin, mean minus 3 sigma | 143.81 mV worst (sf, 3sigma of 30 samples), at least 100 mV | wm runs of the CI run, 30 samples a corner |
 
 The excursion misses the 60 mV of the specification at every corner. The start, the word-line fall and SE falling stay within 27 mV; the worst falls after the release and on the word-line rise, where the loop follows the cell current too slowly (design notes).
+
+The clamp loop of the drawn column misses the 45 degrees of the specification at ff, sf and tt. The slice puts about 60 fF of wiring on each bitline, against the 12 fF that the schematic loop bench estimates, and a Miller capacitor large enough for that load slowed the loop until the latch comparator no longer decided within the SAE pulse at ff (design notes). Every read of the macro and of the access bench was right at every corner (CI run).
 
 ![Read butterfly](read_butterfly.png)
 
@@ -143,7 +145,7 @@ The macro writes a checkerboard and its complement into every word and reads eac
 
 ## Timed model
 
-`model/heath_clamp.sv` is a timed real-number SystemVerilog model for Icarus with the macro's pins, VCLAMP and IBN as real inputs (volts and amperes). It stores the 256 bits, drives Q the corner's access time after the edge, checks the setup and hold above, the clock high time, the period, the clamp level and the bias, and puts X on what a violated check touches, with a line that starts with `heath_clamp:`. It takes its figures as plusargs:
+`model/heath_clamp.sv` is a timed real-number SystemVerilog model for Icarus with the macro's pins, VCLAMP and IBN as real inputs (volts and amperes). It stores the 256 bits, drives Q the corner's access time after the edge, checks the setup and hold above, the clock high time, the period, the clamp level and the bias (IBN at 8 uA or more and 1 us after it rose, in every read and write cycle), and puts X on what a violated check touches, with a line that starts with `heath_clamp:`. It takes its figures as plusargs:
 
 | Plusarg | Meaning | Default |
 |---|---|---|

@@ -45,23 +45,40 @@ compensation was sized for the 12 fF of the schematic estimate.
 **Moving the latch trunks lost reads at ff.** The first new placement also
 moved IN, INB and the latch's own nets. INB then ran beside HDR_N, which
 switches as the latch fires, and the one-column read returned the wrong data
-in two of five reads at ff. Fix: the trunks of the latch keep their places,
-and only the trunks of the sense stage moved.
+in two of five reads at ff. The second placement kept the latch trunks in
+their places and moved only those of the sense stage.
 
-**Fix: the Miller capacitor sized for the drawn load.** A sweep on the
-extracted netlist of that placement at all five corners (scratch runs) gave the worse side
+**A Miller capacitor sized for the drawn load met the margin and lost the
+latch's decision at ff; left out.** A sweep on the extracted netlist of the
+first placement at all five corners (scratch runs) gave the worse side
 49.9 / 55.1 degrees (sf / ff) with the capacitor 6.5 x 11 um, 51.3 / 59.9 at
 6.5 x 12.5 um, and 58.8 / 57.1 at 6.5 x 12.5 um with the nulling resistor
 cut from 12 to 10 um; a longer resistor helps ff and costs sf (44.4 degrees
-at 14 um), a shorter one the reverse. The capacitor is 6.5 um across the
-slice, the most that its Metal5 frame allows, and 12.5 um along it, and RZ
-is 10 um. On the drawn slice with the new trunk placement the worse side has
-56.4 degrees at ff, 58.1 at sf, 66.0 at tt, 80.9 at ss and 79.8 at fs;
-the schematic loop bench, now with 60 fF of wire on each bitline, has 64.1
-to 94.0 degrees. On the bleed-only side the loop's unity-gain frequency at
-ff fell from 211 to 231 MHz to 170 to 174 MHz. The one-column read, extracted, kept 5 of 5 reads at ss, tt and ff,
-and its worst excursion went from 102 / 129 / 179 mV to 88 / 118 / 191 mV
-(`signoff sim` runs of column_read on b444994 and on the new slice).
+at 14 um), a shorter one the reverse. 6.5 um is the most that the Metal5
+frame allows across the slice. With 6.5 x 12.5 um, 10 um and the new trunk
+placement (commit 5e73d48) the drawn loop had 56.4 (ff) to 80.9 (ss)
+degrees, the one-column read kept 5 of 5 reads at every corner, and the
+access runs read every bit, 3.88 ns at ss, -40 C (clean-clone CI run of
+5e73d48). But the loop's unity-gain frequency on the bleed-only side at ff
+fell from 211 to 231 MHz to 170 to 174 MHz, and in that run the model
+bench's column run at ff, the drawn column driven by the control block's
+waveforms, no longer decided within the SAE pulse: the latch inputs came
+apart by about 130 mV before SAE fell, against the quarter of the supply
+that marks the decision, so the model took the whole cycle and missed the
+transistors by 476 %. The same deck at ff (scratch runs with each extracted
+column swapped in) decides 0.71 ns after SAE with the slice of b444994,
+0.83 ns with the new placement and the old capacitor, and 0.82 ns with
+6.5 x 11 um and 14 um, but not at all with 6.5 x 9, 11 or 12.5 um and
+12 um, or with 12.5 um and 10 um. Every capacitor that gives 45 degrees at
+sf slows the loop at ff past the 0.26 ns that the control block leaves
+between the word line and SAE there. The circuit and the slice stay those of
+b444994, and the drawn loop's row is missed and listed. The schematic loop
+bench keeps its 12 fF estimate of bitline wire: with 60 fF, as extracted,
+the schematic loop has 42.5 degrees at sf (`signoff sim` run), so the row
+that counts is the drawn one. What it needs is a
+budget, not a fourth lever: a lighter bitline (the sense stage's rows that
+touch BL are spread over 190 um of trunk, against 20 um of array), a faster
+feed on the bleed-only side, or SAE later at ff.
 
 ## Return from standby
 
@@ -71,8 +88,9 @@ model checked the bias on reads only. The wake bench (`bench/wake.sp` in
 `signoff/column.toml`: the drawn column, control block, decoder and bias,
 with the other fifteen columns' tails and bleeds on VBN as devices, started
 from the bias block's own operating point with IBN at 0 and IBN stepped to
-10 uA at 10 ns) read word 15 right at 0.51 us after IBN, but the write of a
-zero over a one at 0.52 us did not take at tt: VBN was 0.381 V against
+10 uA at 10 ns; `signoff sim` runs on the circuit of 5e73d48, whose bias,
+decoder and control block are those of b444994) read word 15 right at 0.51 us
+after IBN, but the write of a zero over a one at 0.52 us did not take at tt: VBN was 0.381 V against
 0.416 V at 1 us, and VBWP, the gate of the word-line rise sources, 0.606 V
 against 0.503 V. Cause: 10 uA charges VBN's decoupling
 and the tail and bleed gates of sixteen columns, about 14 pF, in about
@@ -81,16 +99,20 @@ only starts to fall once VBN is near its level. Fix: the datasheet asks 1 us
 before the first access, read or write, and the model's bias check applies
 to every cycle; a write before the bias has settled leaves its word unknown.
 At 1 us every read, both writes and their read-backs were right at all five
-corners, with VBWP moving by at most 1.7 mV over the first three edges and
-the written word line reaching 1.09 to 1.27 V (`signoff sim` runs of the wake
-bench). No circuit change was tried.
+corners on that circuit, with VBWP moving by at most 1.7 mV over the first
+three edges and the written word line reaching 1.09 to 1.27 V, and on the
+circuit of b444994 as well (`signoff sim` runs of the wake bench). No circuit
+change was tried.
 
 **The wake bench stopped on CLK with long steps.** Steps of up to 1 ns for
 the idle microsecond stopped with 'timestep too small' on CLK at tt and ss
 with trap, lost the operating point at -40 C with trap at reltol 2e-4, and
 stopped at tt with gear. The bench keeps the one-column read's 0.1 ns step
 limit, at about 10 minutes of CPU a corner. A read that the run never reaches
-now counts as wrong.
+now counts as wrong. On the circuit of b444994 the operating point at sf
+then failed with the one-column read's 1 Tohm shunt, since with IBN off the
+bias nodes float too; the deck carries a 1 Gohm shunt (1 nA at 1 V), as the
+setup and hold deck does.
 
 ## Third cut
 
