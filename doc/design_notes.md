@@ -92,7 +92,8 @@ from the bias block's own operating point with IBN at 0 and IBN stepped to
 decoder and control block are those of b444994) read word 15 right at 0.51 us
 after IBN, but the write of a zero over a one at 0.52 us did not take at tt: VBN was 0.381 V against
 0.416 V at 1 us, and VBWP, the gate of the word-line rise sources, 0.606 V
-against 0.503 V. Cause: 10 uA charges VBN's decoupling
+against 0.503 V. The final deck on the circuit of b444994 loses the same
+write at 0.51 us at tt. Cause: 10 uA charges VBN's decoupling
 and the tail and bleed gates of sixteen columns, about 14 pF, in about
 0.5 us, and VBWP, mirrored from VBN through its own diode and decoupling,
 only starts to fall once VBN is near its level. Fix: the datasheet asks 1 us
