@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner, The clamp loop keeps at least 49.3 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline (CI run of 917f1df), but on the drawn column, extracted, its worse side has only 38.5 (ff), 39.3 (sf) and 44.9 (tt) degrees, and 57.7 (ss) and 66.1 (fs), against 45 (loop_drawn bench, `signoff sim` runs); the slice puts about 60 fF of wiring on each bitline.
+The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner. The clamp loop keeps at least 49.3 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline (CI run of 917f1df), but on the drawn column, extracted, its worse side has only 38.5 (ff), 39.3 (sf) and 44.9 (tt) degrees, and 57.7 (ss) and 66.1 (fs), against 45 (loop_drawn bench, `signoff sim` runs); the slice puts about 60 fF of wiring on each bitline.
 
 A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
