@@ -27,8 +27,9 @@ VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}
 RCL VCL_SRC VCLAMP 100
 * IBN is off until 10 ns, so the operating point is the bias block's own with
-* no reference current (VBN at 0, VBP and VBWP near VDD), as a long standby
-* leaves it; then 10 uA return with a 50 ps edge
+* no reference current (at tt VBN 0 V, VBP 0.99 V, VBWP 0.90 V, the tail and
+* bleed drains 0 V), as a long standby leaves it; then 10 uA return with a
+* 50 ps edge
 IIBN VDD IBN pwl(0 0 10n 0 10.05n 10u)
 XBIAS IBN VBP VBC VBWP VCLAMP RESTORE RESTORE_N VDD 0 bias
 
