@@ -50,11 +50,22 @@ rules: build/layout/column.gds
 	@awk '/^(lub|wide_spacing)_violations = / { if ($$3 != 0) bad = 1; found++ } \
 	    END { exit !(found == 2 && !bad) }' build/layout/rules.txt
 
+# The configurations run side by side, each into its own log, so the cores
+# that the column's few long runs leave free serve the macro's benches; each
+# log is printed whole, in the order of CONFIGS, once its run has ended.
 check: test rules
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/check
+	@set --; for config in $(CONFIGS); do \
+	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & \
+	    set -- "$$@" "$$!:$$config"; \
+	done; \
+	status=0; for job in "$$@"; do \
+	    config=$${job#*:}; \
+	    wait $${job%%:*} || status=1; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Datasheet curves, outside check: the runs of bench/curves/curves.toml through
 # signoff sim, at most two at a time, then the plots into doc/ (gnuplot,

@@ -17,11 +17,15 @@
 * With IBN off the bias nodes float as well as the sense nodes that only
 * leakage defines while SE is low, and the operating point at sf failed with a
 * 1 Tohm shunt on every node; a 1 Gohm shunt (1 nA at 1 V) settles it.
-* The run keeps the one-column read's 0.1 ns step limit through the idle
-* time: with steps of up to 1 ns, trap stopped with 'timestep too small' on
-* CLK at tt and ss, trap at reltol 2e-4 lost its operating point at -40 C,
-* and gear stopped at tt.
+* Steps may grow to 1 ns through the idle microsecond, where only the bias
+* moves. Over the cycles VSTEP, on a node of its own, puts a source corner
+* every 0.1 ns from 4 ns before the first edge, and ngspice takes a time point
+* at each, so the cycles run at the one-column read's 0.1 ns step limit or
+* finer. With a 0.5 ns limit and no such corners, trap stopped with 'timestep
+* too small' on CLK in the fourth cycle at tt.
 .option rshunt=1e9
+VSTEP STEP 0 pulse(0 1 {t_first_edge-4n} 0.1n 0.1n 0.1n 0.4n)
+RSTEP STEP 0 1k
 
 VDD VDD 0 {vdd}
 VCL VCL_SRC 0 {vdd-0.25}
@@ -79,7 +83,7 @@ XL_BLEEDS 0 IBN 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=30
 .control
 set num_threads=1
 save v(clk) v(q) v(ibn) v(vbp) v(vbc) v(vbwp) v(wl13) v(wl14) v(wl15) v(wde)
-tran 10p $&tstop 0 0.1n
+tran 10p $&tstop 0 1n
 
 * bias at the edges of the read and the two writes, the word line's peak in
 * the first write, and the data of each read

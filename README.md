@@ -166,7 +166,7 @@ The project needs `signoff`, the sign-off command of this workplace, on the PATH
 | `make` | netlists the xschem leaves into `build/xschem/`, writes the bench stimuli into `build/bench/`, and draws the column slice into `build/layout/` (Magic, then a KLayout picture) |
 | `make test` | the tests of our own measurement scripts (`tests/run.tcl`) |
 | `make rules` | our own measure of LU.b and the wide-metal spacing on the drawn slice (`layout/rules.tcl`); both violation counts must be zero |
-| `make check` | the test command: build, tests, rules, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: build, tests, rules, then `signoff run` on every configuration in `signoff/`, side by side, each into `build/check/NAME.log`, which is printed whole once its run has ended |
 | `make curves` | runs the datasheet's curve simulations through `signoff sim` (`bench/curves/curves.toml`, about 37 core-minutes) and draws the five PNGs of `doc/` with gnuplot and KLayout; not part of `check` |
 | `.ci/run` | installs what CI needs, prints `signoff/pending`, then `make check` |
 
@@ -237,7 +237,7 @@ The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of 
 | control | 5 | 136 s at tt | about 11 |
 | setup_hold | 5 | 90 to 119 s | about 8 |
 | column_read (column.toml) | 5 | | about 6 |
-| wake (column.toml), 1 us of idle time at 0.1 ns steps and five cycles | 5 | about 10 minutes; five side by side on an otherwise idle machine took 12 minutes of wall time | about 50 |
+| wake (column.toml), 1 us of idle time at steps of up to 1 ns and five cycles at 0.1 ns or finer | 5 | 172 to 247 s (ngspice runs of the deck, five side by side) | about 18 |
 | loop_drawn (column.toml), two operating points and four AC sweeps | 5 | five side by side took 15 s of wall time | under 1 |
 | snm, wm (30 samples at five corners each) | 300 | | about 3 |
 | standby, loop, bist, flow | 12 | flow 88 s | about 4 |

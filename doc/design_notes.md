@@ -115,6 +115,20 @@ then failed with the one-column read's 1 Tohm shunt, since with IBN off the
 bias nodes float too; the deck carries a 1 Gohm shunt (1 nA at 1 V), as the
 setup and hold deck does.
 
+**The wake bench took 50 core-minutes of a CI run that ran out of time.** The
+clean-clone CI run of 1c8a9a5 passed 120 minutes before the macro
+configuration ended; the wake bench's five runs of about 10 minutes of CPU
+had been added to the column configuration, which ran before it. A 0.5 ns
+step limit alone stopped with 'timestep too small' on CLK in the fourth cycle
+at tt, so the trouble lies in the cycles, not in the idle time. Fix: steps of
+up to 1 ns, and a source on a node of its own with a corner every 0.1 ns from
+4 ns before the first edge, so the cycles keep the 0.1 ns limit or finer.
+ngspice runs of the deck at the five corners took 172 to 247 s of CPU against
+about 600 s, read all three words right, and gave VBN and VBWP at the three
+edges within 0.1 mV of the 0.1 ns deck; the written word line's peak moved by
+up to 35 mV (1.096 to 1.261 V against 1.095 to 1.268 V). The two
+configurations of `make check` now also run side by side.
+
 ## Third cut
 
 **Every window of the read was over its budget.** The one-column read of the
