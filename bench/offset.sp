@@ -1,6 +1,5 @@
 * heath-clamp sense offset: a cell on BL against a searched current on BLB, timed by the control block
 .param vdd=1.2
-.param ratio=0
 .include ../spice/control.spice
 .include ../spice/row_decoder.spice
 .include ../spice/bias.spice
@@ -111,7 +110,8 @@ CQ Q 0 10f
 .ic v(xcell12.q)=1.0 v(xcell12.qb)=0
 .ic v(xcell13.q)=1.0 v(xcell13.qb)=0
 .ic v(xcell14.q)=1.0 v(xcell14.qb)=0
-BSEARCH BLB_CELLS 0 I={ratio}*i(VMCELL)
+VRATIO RATIO 0 0
+BSEARCH BLB_CELLS 0 I=v(ratio)*i(VMCELL)
 
 * The operating point does not converge from a blank guess with the control
 * block in place, so its cycle state is given as idle.
@@ -174,14 +174,14 @@ end
 * Bisection on the ratio that ties the latch, between 0.4 and 1.6, which holds
 * offsets up to twice the limit; six halvings leave 1.9 % of the cell current.
 * Shell variables carry the bracket, because every tran makes a new plot and
-* vectors stay behind in the old one.
+* vectors stay behind in the old one. The ratio is a source value, so alter
+* sets it without a reset and its new parse of the netlist.
 set low = 0.4
 set high = 1.6
 repeat 6
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  alterparam ratio = $middle
-  reset
+  alter vratio dc = $middle
   tran 10p 6.5n 0 50p
   meas tran q_end find v(q) at=6.4n
   if q_end > vhalf

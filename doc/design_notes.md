@@ -80,6 +80,30 @@ budget, not a fourth lever: a lighter bitline (the sense stage's rows that
 touch BL are spread over 190 um of trunk, against 20 um of array), a faster
 feed on the bleed-only side, or SAE later at ff.
 
+**A faster feed on the bleed-only side would spend the offset budget.** The
+bleed-only line's margin is set by the feed's transconductance at the bleed
+current. Scratch runs of loop_drawn on the extracted netlist of a209c81 with
+devices and capacitors edited in the netlist (no new layout, so the wiring of
+larger devices is left out), worse side at ff / sf: the bleed at twice its
+width 48.8 / 42.8 degrees, with the nulling resistor cut from 12 to 9 um
+46.8 / 46.4 (tt 53.1, ss 64.3, fs 73.1), the bleed at 20 um with 9 um
+54.3 / 52.9; a bleed switch twice as wide changed nothing; a 18 um resistor
+gave 41.2 / 33.5, 24 um 40.9 / 26.7; the wiring on BL and BLB cut to 40 %
+42.8 / 41.8, and with that on FG and FGB halved as well 45.2 / 43.2. So only
+the bleed current moves sf far enough. Its price, estimated from the
+schematic's own mismatch figures and not run: the feed and mirror pair
+mismatch is a share of the feed current (1.3 % at 1 sigma each), and the
+feed carries cell current plus bleed on one side and the bleed alone on the
+other. With the cell current of 33.9 uA at ss, -40 C (offset run) and the
+bleed doubled to about 60 uA, the pairs' part of the offset grows from about
+3.7 to 5.9 % of the cell current at 1 sigma and the bleed's own from 1.3 to
+1.8 %, which takes the mean less 3 sigma from -28.0 % to about -32.5 %,
+past the -30 % of the sense_offset row; the read energy would also grow by
+about 2 pJ. The bleed was therefore not changed. A margin that holds both
+rows needs the feed and mirror pairs larger (less mismatch a unit of
+current) without more capacitance on FG, or less capacitance on BL, FG and X
+together: the slice's wiring, not one device, is the budget to change.
+
 ## Return from standby
 
 **A write 0.51 us after IBN returned was lost.** The datasheet asked 0.5 us
