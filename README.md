@@ -200,7 +200,7 @@ The loop, snm and wm figures come from `signoff sim` runs of a scratch configura
 
 ## Run time
 
-The clean-clone run of 917f1df took 88.4 minutes and 650 core-minutes of user time on an otherwise idle machine (`/usr/bin/time` around `.ci/run`), against 84.9 minutes and 628 core-minutes for 839a39a; the macro decks set it, and signoff started the last two macro corners about 45 minutes into the run. The wake bench came later: its five runs of about 10 minutes of CPU each run in the column configuration, before the macro configuration starts, so about 100 minutes are expected for the whole run. A clean-clone run of 5e73d48, with other runs of mine sharing the machine, had not ended after 116 minutes and was stopped, so no whole-run time was measured for it. The table below gives the second cut's cost by bench, with the two benches added since, and was not measured again.
+The clean-clone run of 117c314 (2026-12-27, eight cores, empty HOME, `../shared` beside it, no other runs on the machine) took 117.2 minutes and 889 core-minutes of user time (`/usr/bin/time` around `.ci/run`) and ended green: both configurations SIGNOFF OPEN, with only listed rows failing. The column configuration, which now runs beside the macro's, took 12 minutes for its benches. In the macro configuration the benches took 111.5 minutes and the three planted faults 5.4 minutes after them; signoff started the access and offset runs first and the first three macro corners 39 minutes in, the last two 59 minutes in, and from then on 20 macro part decks shared the eight cores with the model, control and setup and hold runs (load about 23). The part decks took about 1,650 s of CPU at tt and 1,200 to 1,300 s at the other corners there, against about 1,300 and 1,050 s estimated from cut decks run on an idle machine, so the crowding costs CPU as well. The same run of 917f1df took 88.4 minutes and 650 core-minutes, with the configurations one after the other and the benches of the macro configuration unchanged since. The CI run of 1c8a9a5, whose wake bench ran at 0.1 ns steps for about 50 core-minutes in the column configuration before the macro's, ran past its 120 minutes. The wake deck now takes 3 to 4 minutes of CPU a corner (design notes), and the offset deck skips a parse at each step of its search. The table below gives the second cut's cost by bench, with the figures measured since where the table says so.
 
 The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at tt took 1,324 s of CPU with the ramped power-up and gear at reltol 1e-4. It now starts from an operating point, with every cell set by .ic on its q node and the control block's idle state by .nodeset, so VBN and VCLAMP are settled at the first edge, and the decks run with trapezoidal integration at reltol 2e-4 and KLU: 649 s for the same part, 2.0 times cheaper, with all 256 bits correct and the read energy within 0.4 % of gear at 1e-4 from the same start (part runs at tt, on this cut's netlist before the column was drawn). The cheaper settings were chosen from a cut deck of one word and six cycles:
 
@@ -225,13 +225,14 @@ The model, the controller and its flow, the setup and hold rows and two more fau
 | offset decks at reltol 3e-4 | 356 s against 394 s for three samples at ss, -40 C | the same tie ratios |
 | macro decks at reltol 5e-4 at the four corners other than tt, whose energy no row judges; tt stays at 3e-4 | one part deck at tt (words 0 to 3): 1,069 s of CPU at 2e-4, 920 s at 3e-4, 792 s at 5e-4 and 665 s at ngspice's default of 1e-3 | read energy of that part 28.78, 29.00, 29.54 and 30.66 pJ; at 5e-4 all four parts read 1024 of 1024 bits at ss, sf and fs (signoff sim runs), while 1e-3 stopped with 'timestep too small' on CLK at ss, sf and fs |
 | access decks at reltol 3e-4 (not taken) | 733 s against 729 s of CPU at ss, -40 C | access 3.924 ns against 3.890 ns, so the access decks stay at 2e-4 |
+| macro decks with trtol 15 or 25 (not taken) | cut decks of 8 cycles at reltol 5e-4: 372 s against 410 s at ss with trtol 15; 12 cycles at tt and reltol 3e-4: 459 s against 685 s with trtol 25 | trtol 25 at reltol 5e-4 stopped with 'timestep too small' on CLK at ss, sf, fs and ff, trtol 15 stopped at sf, and at tt trtol 25 read the energy 6 % high |
 
 The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of user time on eight cores, with other work on the machine. The run of commit 839a39a, with these cuts and the machine otherwise idle, took 84.9 minutes and 628 core-minutes: signoff started the last two of its five macro runs 45 minutes into the run, after the other benches, and each part deck needs about 1,000 s of CPU. Both are past the 60 minutes that the project allows itself and within the hard limit of 120; the item is listed in `signoff/pending` as ci_time. The table gives the cost of each bench.
 
 | Bench | Runs | CPU a run, measured outside CI | Core-minutes |
 |---|---|---|---|
-| macro (four part decks a corner) | 5 | 3,680 s at tt, 4,170 to 4,300 s at ss, sf and fs | about 340 |
-| offset (30 samples at -40 and 105 C, seven transients each) | 60 | 119 s at ss, -40 C (3e-4) | about 120 |
+| macro (four part decks a corner) | 5 | in the run of 117c314 about 1,650 s a part deck at tt and 1,200 to 1,300 s at the other corners; cut decks of 8 and 12 cycles on an idle machine: 410 s at ss, 378 s at sf, 685 s at tt | about 460 |
+| offset (30 samples at -40 and 105 C, seven transients each) | 60 | 148 s at ss, -40 C and 161 s at 105 C (this circuit, two side by side) | about 155 |
 | access (five corners, ss at -40 and 105 C, and ss once more for the excursion row) | 7 | 729 s at ss, -40 C | about 80 |
 | model (front, column and a whole-macro read of three cycles) | 5 | about 230 s at ss | about 18 |
 | control | 5 | 136 s at tt | about 11 |
@@ -243,7 +244,7 @@ The clean-clone run of commit 3660e3a took 73.9 minutes and 480 core-minutes of 
 | standby, loop, bist, flow | 12 | flow 88 s | about 4 |
 | faults: sae_driver_small (model at tt), miller_cap_small (loop), bist_down_short, bitcell_m2_spacing (DRC) | | | about 6 |
 
-The CPU figures were taken with `/usr/bin/time` around `signoff sim` runs made while other runs shared the machine, so they are upper bounds; the sum, about 600 core-minutes, is above the 480 of user time that the whole run of 3660e3a took, which is the figure to trust.
+Most CPU figures were taken with `/usr/bin/time` around `signoff sim` runs or ngspice runs outside CI. Their sum, about 770 core-minutes, is below the 889 of user time that the whole run of 117c314 took, which is the figure to trust.
 
 ## Layout of the repository
 

@@ -140,9 +140,9 @@ bias nodes float too; the deck carries a 1 Gohm shunt (1 nA at 1 V), as the
 setup and hold deck does.
 
 **The wake bench took 50 core-minutes of a CI run that ran out of time.** The
-clean-clone CI run of 1c8a9a5 passed 120 minutes before the macro
-configuration ended; the wake bench's five runs of about 10 minutes of CPU
-had been added to the column configuration, which ran before it. A 0.5 ns
+CI run of 1c8a9a5 reached its 120 minutes while the macro configuration was
+still running. The wake bench's five runs of about 10 minutes of CPU had been
+added to the column configuration, which ran before it. A 0.5 ns
 step limit alone stopped with 'timestep too small' on CLK in the fourth cycle
 at tt, so the trouble lies in the cycles, not in the idle time. Fix: steps of
 up to 1 ns, and a source on a node of its own with a corner every 0.1 ns from
@@ -152,6 +152,25 @@ about 600 s, read all three words right, and gave VBN and VBWP at the three
 edges within 0.1 mV of the 0.1 ns deck; the written word line's peak moved by
 up to 35 mV (1.096 to 1.261 V against 1.095 to 1.268 V). The two
 configurations of `make check` now also run side by side.
+
+**The whole run still takes 117 minutes.** With the cheaper wake deck, the
+configurations side by side and the offset search without a parse at each
+step, the clean-clone run of 117c314 took 117.2 minutes and 889
+core-minutes on an otherwise idle machine, and ended green. The macro runs
+start 39 and 59 minutes in, and the 20 part decks then share the eight cores
+with the model, control and setup and hold runs at a load of about 23; a part
+deck took about 1,650 s of CPU at tt there, against about 1,300 s estimated
+from a cut deck on an idle machine. Two more cuts were measured and dropped: a
+larger trtol in the macro decks stopped with 'timestep too small' on CLK
+(trtol 25 at reltol 5e-4 at ss, sf, fs and ff, trtol 15 at sf) and read the
+tt energy 6 % high at trtol 25; and no option of ngspice's operating point
+(gmin and source stepping, transient operating point) converged faster than
+the default, which spends about 7 s of each offset step and about 70 s of
+each macro part deck in gmin stepping. Nodesets on about 250 nodes, among them
+the internal nets of the kit's latches in the control block, bring the offset
+deck's operating point from 700 iterations to 51, but they were not
+committed. Not fixed; next steps: fewer decks side by side in the macro phase,
+and a compact set of nodesets for the control block.
 
 ## Third cut
 
