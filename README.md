@@ -183,20 +183,16 @@ Four planted faults run with every `signoff run`, each a patch that signoff appl
 
 ## Crossings
 
-The crossings below were run on the second cut and were not run again on the circuit of 917f1df, whose sense stage, precharge, control block and bias differ; they stay open for it.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it (`signoff sim` runs of scratch copies of the two configurations with these four corners, no mismatch, on the circuit of 015e24e). The ss and fs corners are in the results tables.
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it. Every case below worked; none needed a mend.
+| Crossing | Loop phase margin, schematic, deg | Loop phase margin, drawn, deg | Read SNM, mV | Write margin, mV | One-column read, extracted | Its excursion, mV | Return from standby |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 105 C | 56.3 | 41.0 | 196 | 360 | 5 of 5 | 137.9 | 3 of 3 |
+| ff, 1.32 V, -40 C | 48.0 | 35.2 | 272 | 438 | no result: the operating point failed | | 3 of 3 |
+| ss devices, res and cap at bcs | 74.0 | 51.2 | 257 | 251 | 5 of 5 | 94.1 | 3 of 3 |
+| ff devices, res and cap at wcs | 63.7 | 45.3 | 227 | 474 | no result: 'timestep too small' on CLK at 11.8 ns, in the first read | | 3 of 3 |
 
-| Crossing | Loop phase margin, deg | Read SNM, mV | Write margin, mV | One-column read, extracted | Its excursion, mV |
-|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C (the ss corner) | 82.9 | see Results | see Results | 5 of 5 reads | see Results |
-| ff, 1.08 V, 105 C | 57.7 | 196 | 360 | 5 of 5 | 128.5 |
-| fs, 1.08 V, 105 C (the fs corner) | 80.8 | see Results | see Results | 5 of 5 | see Results |
-| ff, 1.32 V, -40 C | 50.9 | 272 | 438 | 5 of 5 | 126.4 |
-| ss devices, res and cap at bcs | 73.2 | 257 | 251 | 5 of 5 | 107.2 |
-| ff devices, res and cap at wcs | 66.5 | 227 | 474 | 5 of 5 | 157.4 |
-
-The loop, snm and wm figures come from `signoff sim` runs of a scratch configuration with these corners (no mismatch), made on the circuit of commit 5c14b5e; the sense stage's loop and the bitcell have not changed since. The reads come from `signoff sim` runs of the column_read bench in a scratch copy of `signoff/column.toml` with the four crossings as corners, on the circuit of commit 3660e3a, whose column, control block and bias are those of the current commit. The ss and fs rows are corners of the configurations, so their figures are in the results tables.
+Two crossings miss or fail and are not mended, so the item stays in `signoff/pending`: the drawn loop has 35.2 and 41.0 degrees at the two ff crossings with a low temperature or supply, below the 38.5 degrees of the ff corner, and the one-column read deck gives no result at ff, 1.32 V, -40 C and at ff with worst-case passives, a failure of the deck's simulation, not a read seen to go wrong.
 
 ## Run time
 

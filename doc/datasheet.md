@@ -174,7 +174,16 @@ The column slice is 8.0 um wide and 237 um tall, 1,894 um2 (column.toml run of t
 
 ## Crossings
 
-The crossings were run on the second cut only and not again on this one. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 1.08 V and 105 C, ff at 1.32 V and -40 C, ss devices with best-case passives and ff devices with worst-case passives, beside the ss and fs corners themselves. The drawn column read 5 of 5 at every crossing, with excursions of 107 to 157 mV, the clamp loop kept at least 50.9 degrees of phase margin, and the bitcell without mismatch kept at least 196 mV of read SNM and 251 mV of write margin (README, Crossings).
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges (`signoff sim` runs on the circuit of 015e24e, drawn column extracted where the bench holds it, no mismatch).
+
+| Crossing | Loop phase margin, schematic / drawn, deg | Read SNM, mV | Write margin, mV | One-column read | Return from standby |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 105 C | 56.3 / 41.0 | 196 | 360 | 5 of 5, excursion 137.9 mV | 3 of 3 |
+| ff, 1.32 V, -40 C | 48.0 / 35.2 | 272 | 438 | no result (operating point failed) | 3 of 3 |
+| ss devices, res and cap at bcs | 74.0 / 51.2 | 257 | 251 | 5 of 5, excursion 94.1 mV | 3 of 3 |
+| ff devices, res and cap at wcs | 63.7 / 45.3 | 227 | 474 | no result ('timestep too small' on CLK) | 3 of 3 |
+
+The drawn loop misses 45 degrees at the first two, as at the ff corner, and the one-column read deck gives no result at two; both stay open.
 
 ## Curves
 
