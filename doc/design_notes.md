@@ -172,6 +172,16 @@ deck's operating point from 700 iterations to 51, but they were not
 committed. Not fixed; next steps: fewer decks side by side in the macro phase,
 and a compact set of nodesets for the control block.
 
+**Two crossings fail.** At the crossings (`signoff sim` runs on the circuit of
+015e24e) the drawn loop has 35.2 degrees at ff, 1.32 V, -40 C and 41.0 at ff,
+1.08 V, 105 C, lower than at the ff corner, as the bleed-only feed's margin
+falls where the loop is fastest. The one-column read deck gave no result at
+ff, 1.32 V, -40 C, where its operating point failed, and at ff with
+worst-case passives, where it stopped with 'timestep too small' on CLK in the
+first read; on the second cut both crossings read 5 of 5. The cause of the
+two deck failures was not looked into (the 1 Gohm shunt that mended the wake
+and setup and hold decks was not tried here), so the item stays listed.
+
 ## Third cut
 
 **Every window of the read was over its budget.** The one-column read of the
