@@ -174,8 +174,8 @@ and a compact set of nodesets for the control block.
 
 **Two crossings fail.** At the crossings (`signoff sim` runs on the circuit of
 015e24e) the drawn loop has 35.2 degrees at ff, 1.32 V, -40 C and 41.0 at ff,
-1.08 V, 105 C, lower than at the ff corner, as the bleed-only feed's margin
-falls where the loop is fastest. The one-column read deck gave no result at
+1.08 V, 105 C, lower than the 38.5 of the ff corner; why was not looked
+into. The one-column read deck gave no result at
 ff, 1.32 V, -40 C, where its operating point failed, and at ff with
 worst-case passives, where it stopped with 'timestep too small' on CLK in the
 first read; on the second cut both crossings read 5 of 5. The cause of the
