@@ -87,7 +87,7 @@ devices and capacitors edited in the netlist (no new layout, so the wiring of
 larger devices is left out), worse side at ff / sf: the bleed at twice its
 width 48.8 / 42.8 degrees, with the nulling resistor cut from 12 to 9 um
 46.8 / 46.4 (tt 53.1, ss 64.3, fs 73.1), the bleed at 20 um with 9 um
-54.3 / 52.9; a bleed switch twice as wide changed nothing; a 18 um resistor
+54.3 / 52.9; a bleed switch twice as wide changed nothing; an 18 um resistor
 gave 41.2 / 33.5, 24 um 40.9 / 26.7; the wiring on BL and BLB cut to 40 %
 42.8 / 41.8, and with that on FG and FGB halved as well 45.2 / 43.2. So only
 the bleed current moves sf far enough. Its price, estimated from the
