@@ -322,12 +322,12 @@ the outcome says so.
      - column_read bench, windows W1 to W3 at every corner. Outcome:
        the start window stays within 26 mV at every corner (access runs of the CI run of 917f1df); the release window is still 66 to 109 mV, which the amplifier's DC error (R20) and the loop's speed leave.
    * - R31
-     - Drawn column, ff, sf and tt: the clamp loop's worse side has 38.5 to
+     - Drawn column, ff, sf and tt: the clamp loop's worse side had 38.5 to
        44.9 degrees.
      - high
-     - None: a 6.5 x 12.5 um Miller capacitor gave 56.4 degrees, but
-       delayed the latch at ff.
-     - loop_drawn bench. Outcome: missed, listed.
+     - Loop rows grouped under the periphery, trunks kept off the enables,
+       6.5 x 10 um Miller capacitors.
+     - loop_drawn bench. Outcome: 49.4 (sf) to 76.6 (fs) degrees.
    * - R32
      - tt: a write 0.51 us after IBN returned from standby was lost.
      - medium

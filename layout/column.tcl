@@ -13,7 +13,8 @@ load column
 # Slice pitch and bitcell height. Metal1 and Metal2 are local, and Metal2 also
 # carries the bitlines down the slice. Metal3 runs across the slice (word lines,
 # enables, bias and supply rails), so slices abut, and Metal4 runs down it.
-# The pitch is set by the Metal4 trunks of the sense stage, up to 16 abreast.
+# The pitch is set by the Metal4 trunks of the sense stage, up to 18 abreast
+# at 0.41 um (Metal4 0.2 um wide and 0.21 um apart).
 set pitch 8.0
 set cx [expr {$pitch / 2}]
 set cell_h 1.11
@@ -487,46 +488,47 @@ proc finger {name {count 1}} {
     return [list [expr {double($w) / $count}] $l]
 }
 
-# slice, from the bottom edge up: sense stage, latch, periphery, array
+# slice, from the bottom edge up: latch, cascodes, local enables and source
+# switches, the clamp loops (tails, bleeds, Miller switches, amplifiers, parks,
+# loads, feed and mirror group), the precharge hold switches, periphery, array.
+# The loop rows sit together under the periphery, so that the bitline, feed
+# gate and diode node trunks span the loop rows only.
 set bottom 0
 set cursor [expr {$bottom + 0.3}]
 
-# tails and nulling resistors, with the Miller capacitors over them
-set tall [row n [list \
-    [list n {*}[finger MT] {VSS VBN TD}] \
-    [list n {*}[finger MT] {VSS VBN TDB}] \
-    [list res {*}[finger RZ] {FG CN}] \
-    [list res {*}[finger RZ] {FGB CNB}] {tie}]]
-lassign [dict get $sizes CC] width height
-set ends [mim $width $height [expr {$tall + 10.0}] CT CN]
-lappend ends {*}[mim $width $height [expr {$tall + $height + 17.0}] CTB CNB]
-
-# amplifier input pairs, interdigitated, tail switches and tail primers
-row n [list \
-    [list n {*}[finger M1 2] {X BL TN VCLAMP FG VCLAMP TN BL X}] \
-    [list n {*}[finger MTS] {TN START TD}] \
-    [list n {*}[finger MTV] {TD PRIME VDD}] {tie}]
-row n [list \
-    [list n {*}[finger M1 2] {XB BLB TNB VCLAMP FGB VCLAMP TNB BLB XB}] \
-    [list n {*}[finger MTS] {TNB START TDB}] \
-    [list n {*}[finger MTV] {TDB PRIME VDD}] {tie}]
-
-# Miller switches
+# latch comparator with the regenerative pair as ABBA, SAE delay chain and
+# output latch
 row p [list \
-    [list p {*}[finger MCS] {BL SE_N CT}] \
-    [list p {*}[finger MCS] {BLB SE_N CTB}] \
-    [list p {*}[finger MCP] {CT SE VCLAMP}] \
-    [list p {*}[finger MCP] {CTB SE VCLAMP}] {tie}]
+    [list p {*}[finger MO1P] {VDD INB OA HDR_N QS}] \
+    [list p {*}[finger MK1P] {VDD Q KA EN QS}] \
+    [list p {*}[finger MDP] {DM IN VDD}] \
+    [list p {*}[finger MOP] {Q QS VDD}] {tie}]
+row n [list \
+    [list n {*}[finger MO1N] {QS EN OB INB VSS}] \
+    [list n {*}[finger MK1N] {QS HDR_N KB Q VSS}] \
+    [list n {*}[finger MON] {Q QS VSS}] {tie}]
+row n [list \
+    [list n {*}[finger MHN1] {HDR_N SAE HM SAE_D VSS}] \
+    [list n {*}[finger MRN1] {VSS SAE RST SAE_D VSS}] \
+    [list n {*}[finger MEN] {EN HDR_N VSS}] \
+    [list n {*}[finger MDN] {DM IN VSS}] {tie}]
+row p [list \
+    [list p {*}[finger MI1P] {SAE_N SAE VDD SAE_N SD1}] \
+    [list p {*}[finger MI1P] {SD2 SD1 VDD SD2 SAE_D}] \
+    [list p {*}[finger MRP1] {VDD SAE RM SAE_D RST}] \
+    [list p {*}[finger MEP] {EN HDR_N VDD}] {tie}]
+row n [list \
+    [list n {*}[finger MRS1] {VSS RST IN SD2 INB RST VSS}] \
+    [list n {*}[finger MI1N] {SAE_N SAE VSS SAE_N SD1}] \
+    [list n {*}[finger MI1N] {SD2 SD1 VSS SD2 SAE_D}] {tie}]
+row n [list [list n {*}[finger MNA 2] {IN INB VSS IN INB IN VSS INB IN}] {tie}]
+row p [list \
+    [list p {*}[finger MHP1] {VDD SAE HDR_N SAE_D VDD}] \
+    [list p {*}[finger MPA] {IN INB PS IN INB}] \
+    [list p {*}[finger MPH] {PS HDR_N VDD}] {tie}]
 
-# bleeds, bleed switches and bleed primers
-row n [list \
-    [list n {*}[finger MB] {VSS VBN BD}] \
-    [list n {*}[finger MB] {VSS VBN BDB}] {tie}]
-row n [list \
-    [list n {*}[finger MBS] {BL START BD}] \
-    [list n {*}[finger MBV] {BD PRIME VDD}] \
-    [list n {*}[finger MBV] {VDD PRIME BDB}] \
-    [list n {*}[finger MBS] {BDB START BLB}] {tie}]
+# cascodes
+row p [list [list p {*}[finger MC 2] {MD VBC IN VBC MD}] [list p {*}[finger MC 2] {MDB VBC INB VBC MDB}] {tie}]
 
 # local enables: START, PARK, PRIME and SEL_N
 # The START and PARK inverters share one diffusion of each kind, and the NOR's
@@ -541,6 +543,47 @@ row p [list \
     [list p {*}[finger MIP 2] {SEL_N START VDD START SEL_N}] \
     [list p {*}[finger MRPA] {VDD SE_N PRIME_S SE PRIME}] {tie}]
 
+# bleeds
+row n [list \
+    [list n {*}[finger MB] {VSS VBN BD}] \
+    [list n {*}[finger MB] {VSS VBN BDB}] {tie}]
+
+# tails and nulling resistors, FG and FGB at the top of the resistors. The
+# Miller capacitors lie over this row and the rows above it, placed so that
+# their plate trunks leave a Metal4 slot free where the loop trunks crowd.
+set tall [row n [list \
+    [list n {*}[finger MT] {VSS VBN TD}] \
+    [list n {*}[finger MT] {VSS VBN TDB}] \
+    [list res {*}[finger RZ] {CN FG}] \
+    [list res {*}[finger RZ] {CNB FGB}] {tie}]]
+lassign [dict get $sizes CC] width height
+set ends [mim $width $height [expr {$tall - 6.0}] CT CN]
+lappend ends {*}[mim $width $height [expr {$tall + $height + 1.0}] CTB CNB]
+
+# bleed switches and bleed primers
+row n [list \
+    [list n {*}[finger MBS] {BL START BD}] \
+    [list n {*}[finger MBV] {BD PRIME VDD}] \
+    [list n {*}[finger MBV] {VDD PRIME BDB}] \
+    [list n {*}[finger MBS] {BDB START BLB}] {tie}]
+
+# Miller switches
+row p [list \
+    [list p {*}[finger MCS] {BL SE_N CT}] \
+    [list p {*}[finger MCS] {BLB SE_N CTB}] \
+    [list p {*}[finger MCP] {CT SE VCLAMP}] \
+    [list p {*}[finger MCP] {CTB SE VCLAMP}] {tie}]
+
+# amplifier input pairs, interdigitated, tail switches and tail primers
+row n [list \
+    [list n {*}[finger M1 2] {X BL TN VCLAMP FG VCLAMP TN BL X}] \
+    [list n {*}[finger MTS] {TN START TD}] \
+    [list n {*}[finger MTV] {TD PRIME VDD}] {tie}]
+row n [list \
+    [list n {*}[finger M1 2] {XB BLB TNB VCLAMP FGB VCLAMP TNB BLB XB}] \
+    [list n {*}[finger MTS] {TNB START TDB}] \
+    [list n {*}[finger MTV] {TDB PRIME VDD}] {tie}]
+
 # parking switches
 row n [list \
     [list n {*}[finger MPN] {FG PARK VBP PARK X}] \
@@ -549,11 +592,8 @@ row p [list \
     [list p {*}[finger MPP] {FG SE VBP SE X}] \
     [list p {*}[finger MPP] {FGB SE VBP SE XB}] {tie}]
 
-# loads and source switches
+# loads
 row p [list [list p {*}[finger M3] {X X LS X FG}] [list p {*}[finger M3] {FGB XB LS XB XB}] {tie}]
-row p [list \
-    [list p {*}[finger MSW 4] {VDD SE_N FS SE_N VDD SE_N FS SE_N VDD SE_N FSB SE_N VDD SE_N FSB SE_N VDD}] \
-    [list p {*}[finger MSL 2] {VDD SEL_N LS SEL_N VDD}] {tie}]
 
 # feed and mirror group: rows AABB, DDCC, CCDD, BBAA, each with a dummy at
 # both ends, so all four devices have their centroid at the middle of the
@@ -563,39 +603,10 @@ row p [list [list p {*}[finger MF 4] {FSB FSB FSB FGB MDB FGB FSB FGB BLB FGB FS
 row p [list [list p {*}[finger MF 4] {FSB FSB FSB FGB BLB FGB FSB FGB MDB FGB FSB FSB FSB}] {tie}]
 row p [list [list p {*}[finger MF 4] {FS FS FS FG MD FG FS FG BL FG FS FS FS}] {tie}]
 
-# cascodes
-row p [list [list p {*}[finger MC 2] {MD VBC IN VBC MD}] [list p {*}[finger MC 2] {MDB VBC INB VBC MDB}] {tie}]
-
-# latch comparator with the regenerative pair as ABBA, SAE delay chain and
-# output latch
+# source switches, over the feed group so that FS and FSB stay short
 row p [list \
-    [list p {*}[finger MHP1] {VDD SAE HDR_N SAE_D VDD}] \
-    [list p {*}[finger MPA] {IN INB PS IN INB}] \
-    [list p {*}[finger MPH] {PS HDR_N VDD}] {tie}]
-row n [list [list n {*}[finger MNA 2] {IN INB VSS IN INB IN VSS INB IN}] {tie}]
-row n [list \
-    [list n {*}[finger MRS1] {VSS RST IN SD2 INB RST VSS}] \
-    [list n {*}[finger MI1N] {SAE_N SAE VSS SAE_N SD1}] \
-    [list n {*}[finger MI1N] {SD2 SD1 VSS SD2 SAE_D}] {tie}]
-row p [list \
-    [list p {*}[finger MI1P] {SAE_N SAE VDD SAE_N SD1}] \
-    [list p {*}[finger MI1P] {SD2 SD1 VDD SD2 SAE_D}] \
-    [list p {*}[finger MRP1] {VDD SAE RM SAE_D RST}] \
-    [list p {*}[finger MEP] {EN HDR_N VDD}] {tie}]
-row n [list \
-    [list n {*}[finger MHN1] {HDR_N SAE HM SAE_D VSS}] \
-    [list n {*}[finger MRN1] {VSS SAE RST SAE_D VSS}] \
-    [list n {*}[finger MEN] {EN HDR_N VSS}] \
-    [list n {*}[finger MDN] {DM IN VSS}] {tie}]
-row n [list \
-    [list n {*}[finger MO1N] {QS EN OB INB VSS}] \
-    [list n {*}[finger MK1N] {QS HDR_N KB Q VSS}] \
-    [list n {*}[finger MON] {Q QS VSS}] {tie}]
-row p [list \
-    [list p {*}[finger MO1P] {VDD INB OA HDR_N QS}] \
-    [list p {*}[finger MK1P] {VDD Q KA EN QS}] \
-    [list p {*}[finger MDP] {DM IN VDD}] \
-    [list p {*}[finger MOP] {Q QS VDD}] {tie}]
+    [list p {*}[finger MSW 4] {VDD SE_N FS SE_N VDD SE_N FS SE_N VDD SE_N FSB SE_N VDD SE_N FSB SE_N VDD}] \
+    [list p {*}[finger MSL 2] {VDD SEL_N LS SEL_N VDD}] {tie}]
 
 # precharge hold switches and their dummies, on the precharge gates, under
 # the periphery so that their bitline and gate trunks stay short
@@ -604,7 +615,6 @@ row p [list \
     [list p {*}[finger M6 2] {VCLAMP PRE_N BLB PRE_N VCLAMP}] \
     [list p {*}[finger M8] {BL PRE BL}] \
     [list p {*}[finger M8] {BLB PRE BLB}] {tie}]
-
 # periphery and array
 set junction [expr {$cursor + 0.1}]
 set y0 [expr {$cursor + 0.6}]
@@ -633,15 +643,20 @@ lappend ends BL $junction via3 BLB $junction via3 VCLAMP [expr {$ya + 0.22}] via
 # trunks, each from its lowest track to its highest, with the Metal4 to
 # Metal5 vias of the capacitor plates. SE_N has the x beside the right edge,
 # which the capacitor islands do not reach, so no plate net may move there.
+# The x of each trunk was picked with a scratch search, not kept here, that
+# weighed the run of BL, BLB, FG, FGB, X, XB, IN and INB beside the enables,
+# tails and latch nets, whose edges kick the lines at the start of a read
+# (supplies, biases, feed sources and bleed drains counted as quiet); the
+# table was then checked by extraction (loop, one-column read and return
+# from standby at every corner). Trunks that reach the periphery keep clear
+# of the left strap and of DL.
 set trunk_x {
-    VSS 0.55  TD 3.39  VBN 1.0  TDB 4.29  FG 1.45  CN 2.94
-    FGB 2.49  CNB 4.74  X 6.41  BL 2.04  VCLAMP 3.84  SE 4.29
-    XB 3.39  BLB 5.96  BD 1.0  BDB 5.19  VBP 1.0  SE_N 7.76
-    SEL_N 4.74  CT 5.19  CTB 4.74  VDD 7.31  LS 1.0  FS 2.94
-    START 2.94  PRIME 6.86  PARK 1.0  PRE_N 2.94  PRE 4.74
-    FSB 3.39  MD 1.0  MDB 4.29  IN 1.45  INB 1.0  HDR_N 3.39
-    SAE 2.49  SAE_D 2.94  RST 4.29  SAE_N 4.74  SD1 5.19  SD2 6.41
-    EN 4.74  DM 2.49  QS 4.29  Q 2.94
+    VSS 0.4 HDR_N 0.81 SEL_N 0.81 DM 1.22 SD2 1.22 PRIME 1.22 VBP 1.22
+    QS 1.63 SAE 1.63 MDB 1.63 EN 2.04 VBN 2.04 BL 2.04 SD1 2.45 CT 2.45
+    VCLAMP 2.45 SAE_N 2.86 MD 2.86 TDB 3.27 IN 3.68 SE 3.68 PRE 3.68
+    PARK 4.09 LS 4.09 RST 4.5 START 4.5 XB 4.5 FS 4.5 PRE_N 4.5 Q 5.14
+    SAE_D 5.14 BDB 5.14 CTB 5.14 X 5.14 CNB 5.55 FGB 5.55 BD 5.96 BLB 5.96
+    INB 6.37 CN 6.37 TD 6.37 FSB 6.37 FG 6.78 VDD 7.19 SE_N 7.6
 }
 set channels {}
 dict for {key xs} $tracks { dict lappend channels [lindex $key 1] [lindex $key 0] }

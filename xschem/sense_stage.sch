@@ -109,8 +109,8 @@ C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=RZ w=0.5u l=12u model=rppd body=VSS sp
 T {nulling resistor: above 1/gm of the feed} 840 -240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -230 0 0 {name=l1001 lab=FG}
 C {lab_pin.sym} 800 -170 0 0 {name=l1002 lab=CN}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC w=6.5u l=6.5u model=cap_cmim spiceprefix=X m=1}
-T {Miller capacitor: splits the BL and FG poles} 840 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CC w=6.5u l=10u model=cap_cmim spiceprefix=X m=1}
+T {Miller capacitor: splits the BL and FG poles; 6.5 x 10 um for the drawn slice's wiring (49 degrees at sf, extracted), 6.5 um wide as the Metal5 frame allows} 840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l1003 lab=CT}
 C {lab_pin.sym} 800 30 0 0 {name=l1004 lab=CN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MFB l=0.26u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 2420 200 0 0 {name=l136 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2200 -200 0 0 {name=RZB w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -230 0 0 {name=l1005 lab=FGB}
 C {lab_pin.sym} 2200 -170 0 0 {name=l1006 lab=CNB}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CCB w=6.5u l=6.5u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CCB w=6.5u l=10u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l1007 lab=CTB}
 C {lab_pin.sym} 2200 30 0 0 {name=l1008 lab=CNB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MSW l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -2,11 +2,11 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. It reads in current mode: every bitline is held 250 mV below VDD by a regulated clamp-mirror, and the difference of the two bitline currents, copied into a latch comparator, decides the bit. The bitlines hardly move, so the read time barely depends on their capacitance. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It works from 1.08 to 1.32 V and from -40 to 105 C.
 
-The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner. The clamp loop keeps at least 49.3 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline (CI run of 917f1df), but on the drawn column, extracted, its worse side has only 38.5 (ff), 39.3 (sf) and 44.9 (tt) degrees, and 57.7 (ss) and 66.1 (fs), against 45 (loop_drawn bench, `signoff sim` runs); the slice puts about 60 fF of wiring on each bitline.
+The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner. The clamp loop keeps at least 57.2 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline, and at least 49.4 degrees on the drawn column, extracted (loop and loop_drawn benches, `signoff sim` runs on this circuit).
 
 A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
-The drawn column's clamp loop misses 45 degrees at ff, sf and tt (listed; one attempt so far, design notes). Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
+The drawn column's loop rows sit together under the periphery, and its Miller capacitors are 6.5 x 10 um; the read at ff has little margin (design notes). Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -53,7 +53,9 @@ From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, 
 | Setup and hold of A and D (four rows of our own) | datasheet figures |  | ns | sf |  |  | no value at sf (see below) |
 | Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.412 | ns | tt | 2.412 | 2.412 | met |
 
-The drawn column alone (`signoff/column.toml`): DRC, LVS and extraction pass, the planted spacing fault is caught, and the one-column read returns 5 of 5 at every corner, with an excursion of 73.2 to 179.3 mV (missed). Reads of zeros stay within 46 to 89 mV; reads of ones reach 179 mV at ff between SAE and the precharge closing. Two benches came after that run and ran as `signoff sim` runs on this circuit: loop_drawn breaks the clamp loop of the extracted column at its amplifier gates and finds 38.5 to 66.1 degrees on the worse side (missed at ff, sf and tt, listed), and the wake bench, which returns IBN after the bias has collapsed, reads all three words right at every corner with the first edge 1 us after IBN.
+Since that run the Miller capacitors grew from 6.5 um square to 6.5 x 10 um and the column slice was redrawn, so the phase-margin row above is that of the earlier circuit; on this circuit the schematic loop has 57.2 (sf) to 99.4 (ss) degrees (`signoff sim` runs of the loop bench). The other figures of the table were not run again outside CI, except the access at ss: 3.877 ns at -40 C and 3.837 ns at 105 C, every read right, excursion 109.6 mV (`signoff sim` runs of the access bench on this circuit).
+
+The drawn column alone (`signoff/column.toml`), from a `signoff run` of the configuration on this circuit, which ended SIGNOFF OPEN with only the listed excursion row failing: DRC, LVS and extraction pass, the planted spacing fault is caught, the one-column read returns 5 of 5 at every corner, with an excursion of 59.9 (sf) to 154.4 mV (ff), missed at all but sf; loop_drawn, which breaks the clamp loop of the extracted column at its amplifier gates, finds 49.4 (sf) to 76.6 (fs) degrees on the worse side; and the wake bench, which returns IBN after the bias has collapsed, reads all three words right at every corner with the first edge 1 us after IBN.
 
 Every read of the access bench returned the right data at every corner. Its runs printed the access time, the excursion and the worst of each window (the start up to 50 ps before the release, the release to the word line at 20 %, the word-line rise, the hold, the word-line fall and SE falling), and the parked gates against VBP at every read after the first (access runs of the run of 917f1df, second cut in brackets):
 
@@ -183,16 +185,16 @@ Four planted faults run with every `signoff run`, each a patch that signoff appl
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it (`signoff sim` runs of scratch copies of the two configurations with these four corners, no mismatch, on the circuit of 015e24e). The ss and fs corners are in the results tables.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with the drawn column extracted where the bench holds it (`signoff sim` runs of scratch copies of the two configurations with these four corners, no mismatch, on this circuit; the read SNM and write margin are from the same runs on the circuit of 015e24e, whose bitcell this is). The ss and fs corners are in the results tables.
 
 | Crossing | Loop phase margin, schematic, deg | Loop phase margin, drawn, deg | Read SNM, mV | Write margin, mV | One-column read, extracted | Its excursion, mV | Return from standby |
 |---|---|---|---|---|---|---|---|
-| ff, 1.08 V, 105 C | 56.3 | 41.0 | 196 | 360 | 5 of 5 | 137.9 | 3 of 3 |
-| ff, 1.32 V, -40 C | 48.0 | 35.2 | 272 | 438 | no result: the operating point failed | | 3 of 3 |
-| ss devices, res and cap at bcs | 74.0 | 51.2 | 257 | 251 | 5 of 5 | 94.1 | 3 of 3 |
-| ff devices, res and cap at wcs | 63.7 | 45.3 | 227 | 474 | no result: 'timestep too small' on CLK at 11.8 ns, in the first read | | 3 of 3 |
+| ff, 1.08 V, 105 C | 72.8 | 54.3 | 196 | 360 | 5 of 5 | 108.0 | 3 of 3 |
+| ff, 1.32 V, -40 C | 62.3 | 48.2 | 272 | 438 | 5 of 5 | 121.6 | 2 of 3: the first read after IBN returns, a one, read as zero |
+| ss devices, res and cap at bcs | 89.9 | 64.7 | 257 | 251 | 5 of 5 | 66.8 | 3 of 3 |
+| ff devices, res and cap at wcs | 81.4 | 61.5 | 227 | 474 | no result: 'timestep too small' on CLK at 11.8 ns, in the first read | | 3 of 3 |
 
-Two crossings miss or fail and are not mended, so the item stays in `signoff/pending`: the drawn loop has 35.2 and 41.0 degrees at the two ff crossings with a low temperature or supply, below the 38.5 degrees of the ff corner, and the one-column read deck gives no result at ff, 1.32 V, -40 C and at ff with worst-case passives, a failure of the deck's simulation, not a read seen to go wrong.
+Two crossings fail and are not mended, so the item stays in `signoff/pending`: the wake bench loses its first read at ff, 1.32 V, -40 C, where the read at ff has little margin (design notes), and the one-column read deck gives no result at ff with worst-case passives, a failure of the deck's simulation, not a read seen to go wrong. Both loops keep 45 degrees at every crossing.
 
 ## Run time
 

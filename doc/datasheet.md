@@ -124,8 +124,8 @@ The read energy misses the 15 pJ of the specification. The README splits a read 
 
 | Figure | Value | Run |
 |---|---|---|
-| Clamp loop phase margin, worse side, drawn column, extracted | 38.5 (ff) to 66.1 (fs) deg; below 45 at ff, sf and tt | loop_drawn runs (`signoff sim`) |
-| Clamp loop phase margin, worse side, schematic leaves with 12 fF of wire on each bitline | 49.3 to 83.0 deg | loop runs of the CI run |
+| Clamp loop phase margin, worse side, drawn column, extracted | 49.4 (sf) to 76.6 (fs) deg | loop_drawn runs (`signoff sim`) on this circuit |
+| Clamp loop phase margin, worse side, schematic leaves with 12 fF of wire on each bitline | 57.2 (sf) to 99.4 (ss) deg | loop runs (`signoff sim`) on this circuit |
 | Bitline excursion from the clamp level during a read | 93.2 to 144.8 mV, extracted | access runs of the CI run |
 | Input-referred offset, ss, -40 C, 30 samples | mean -7.7 %, mean and 3 sigma -28.0 to +12.7 % of the cell current | offset runs of the CI run |
 | Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
@@ -133,7 +133,7 @@ The read energy misses the 15 pJ of the specification. The README splits a read 
 
 The excursion misses the 60 mV of the specification at every corner. The start, the word-line fall and SE falling stay within 27 mV; the worst falls after the release and on the word-line rise, where the loop follows the cell current too slowly (design notes).
 
-The clamp loop of the drawn column misses the 45 degrees of the specification at ff, sf and tt. The slice puts about 60 fF of wiring on each bitline, against the 12 fF that the schematic loop bench estimates, and a Miller capacitor large enough for that load slowed the loop until the latch comparator no longer decided within the SAE pulse at ff (design notes). Every read of the macro and of the access bench was right at every corner (CI run).
+The clamp loop of the drawn column keeps at least 49.4 degrees on its worse side (the bleed-only line) at every corner, with 6.5 x 10 um Miller capacitors and the loop rows of the slice grouped under the periphery (design notes). At ff the latch comparator decides on inputs only a few mV apart when SAE rises, so the read there has little margin; every read of the one-column and wake benches was right at every corner.
 
 ![Read butterfly](read_butterfly.png)
 
@@ -174,16 +174,16 @@ The column slice is 8.0 um wide and 237 um tall, 1,894 um2 (column.toml run of t
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges (`signoff sim` runs on the circuit of 015e24e, drawn column extracted where the bench holds it, no mismatch).
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges (`signoff sim` runs on this circuit, drawn column extracted where the bench holds it, no mismatch; read SNM and write margin from the runs on the circuit of 015e24e, whose bitcell this is).
 
 | Crossing | Loop phase margin, schematic / drawn, deg | Read SNM, mV | Write margin, mV | One-column read | Return from standby |
 |---|---|---|---|---|---|
-| ff, 1.08 V, 105 C | 56.3 / 41.0 | 196 | 360 | 5 of 5, excursion 137.9 mV | 3 of 3 |
-| ff, 1.32 V, -40 C | 48.0 / 35.2 | 272 | 438 | no result (operating point failed) | 3 of 3 |
-| ss devices, res and cap at bcs | 74.0 / 51.2 | 257 | 251 | 5 of 5, excursion 94.1 mV | 3 of 3 |
-| ff devices, res and cap at wcs | 63.7 / 45.3 | 227 | 474 | no result ('timestep too small' on CLK) | 3 of 3 |
+| ff, 1.08 V, 105 C | 72.8 / 54.3 | 196 | 360 | 5 of 5, excursion 108.0 mV | 3 of 3 |
+| ff, 1.32 V, -40 C | 62.3 / 48.2 | 272 | 438 | 5 of 5, excursion 121.6 mV | 2 of 3 |
+| ss devices, res and cap at bcs | 89.9 / 64.7 | 257 | 251 | 5 of 5, excursion 66.8 mV | 3 of 3 |
+| ff devices, res and cap at wcs | 81.4 / 61.5 | 227 | 474 | no result ('timestep too small' on CLK) | 3 of 3 |
 
-The drawn loop misses 45 degrees at the first two, as at the ff corner, and the one-column read deck gives no result at two; both stay open.
+The return from standby loses its first read at ff, 1.32 V, -40 C, and the one-column read deck gives no result at ff with worst-case passives; both stay open.
 
 ## Curves
 

@@ -104,6 +104,43 @@ rows needs the feed and mirror pairs larger (less mismatch a unit of
 current) without more capacitance on FG, or less capacitance on BL, FG and X
 together: the slice's wiring, not one device, is the budget to change.
 
+**Shorter loop trunks alone left the margin where it was.** The slice now
+puts the loop rows together under the periphery (tails and nulling
+resistors, bleed switches, Miller switches, amplifiers, parks, loads, the
+feed and mirror group, the source switches and the hold switches) and the
+latch, cascodes, local enables and bleeds below them. The bitline trunks
+went from 191 to about 99 um, FG from 131 to 81 um and X from 74 to 34 um,
+and the extracted wiring on BL from 78.7 to 47.8 fF (sf). With the Miller
+capacitor still 6.5 um square the worse side had 36.9 degrees at sf and
+36.4 at ff (`signoff sim` runs of loop_drawn): the loop's unity-gain
+frequency rose with the lighter nodes as much as its second pole. Scratch
+runs that added 10 fF to BL, FG or X on that netlist moved the margin by
+about 1 degree each, so the wiring buys speed and the capacitor buys the
+margin back. On the extracted netlist with the capacitor edited (sf / ff,
+scratch runs): 6.5 x 8 um 42.4 / 43.0 degrees, 6.5 x 9.5 um 46.8 / 49.1,
+6.5 x 10 um 47.6 / 50.9, with the bleed-only unity-gain frequency at ff
+209 MHz at 6.5 x 10 um, against 211 to 231 MHz for the slice of b444994,
+which read in time at ff, and 170 MHz for the 6.5 x 12.5 um capacitor that
+did not. The capacitor is now 6.5 x 10 um.
+
+**Enables beside the bitlines cost reads at ff.** The first trunk table of
+the new slice put SE beside BL (8.3 fF) and LS beside BLB (10.1 fF). The
+loop met its margin (51.4 degrees at sf), but the one-column read at ff
+returned 3 of 5 and its excursion at sf grew from 73 to 122 mV. The table
+now drawn was picked by a scratch search that kept the enables, tails and
+latch nets away from BL, BLB, FG, FGB and X: 5 of 5 at every corner, 3 of 3
+in the wake bench at every corner, and 59.9 mV at sf (`signoff sim` runs).
+Two tables from a search that also weighed the mismatch between twins (FG
+and FGB, MD and MDB, and so on) did no better. One read 3 of 5 at ff: FGB
+stood up to 45 mV below FG before the word line, pushed down at the release,
+with FGB beside the BL side's X (9.6 fF) and MD beside SEL_N (14.1 fF)
+(scratch run of the ff deck with the loop nodes saved). The other read 5 of
+5 with 55.0 mV at sf but lost one read of three in the wake bench at ff and
+at the two ff crossings. The latch inputs at ff are only a few mV apart
+when SAE rises in every one of these slices and in that of 741f2bf (0.0 to
+-1.7 mV there, scratch run), so which reads survive at ff depends on small
+kicks: the read at ff has little margin, and that is not mended here.
+
 ## Return from standby
 
 **A write 0.51 us after IBN returned was lost.** The datasheet asked 0.5 us
