@@ -136,10 +136,11 @@ stood up to 45 mV below FG before the word line, pushed down at the release,
 with FGB beside the BL side's X (9.6 fF) and MD beside SEL_N (14.1 fF)
 (scratch run of the ff deck with the loop nodes saved). The other read 5 of
 5 with 55.0 mV at sf but lost one read of three in the wake bench at ff and
-at the two ff crossings. The latch inputs at ff are only a few mV apart
-when SAE rises in every one of these slices and in that of 741f2bf (0.0 to
--1.7 mV there, scratch run), so which reads survive at ff depends on small
-kicks: the read at ff has little margin, and that is not mended here.
+at the two ff crossings at 1.32 V, and its wake deck stopped with 'timestep
+too small' on CLK at ss. When SAE rises at ff, the latch inputs of the drawn
+slice are within 3 mV of each other and those of the slice of 741f2bf within
+2 mV (scratch runs of the ff deck), so which reads survive at ff depends on
+small kicks: the read at ff has little margin, and that is not mended here.
 
 ## Return from standby
 
