@@ -4,9 +4,9 @@ heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a m
 
 The precharge, with 6 um hold switches on its gates, holds both bitlines stiffly while the macro is idle. A read starts the clamp loops from SE_N against the held lines, with the bleed and tail drains primed from VDD, releases the lines, and only then ramps the word line at a fixed current from the IBN reference. Once the comparator has decided, the precharge takes the lines back, SE_N rises with it, the word line falls, and eight copies of the VBP replica restore VBP for about 2.5 ns. The latch comparator holds its inputs at VSS until SAE and decides on the difference of the mirror currents after it. The column slice is drawn by a Magic script (`layout/column.tcl`), clean in DRC and LVS, and the access, macro, standby and model benches simulate its extracted netlist. The macro writes and reads all 1024 bits at all five corners with the drawn column, every read of the access bench returns the right data at every corner. The clamp loop keeps at least 57.2 degrees of phase margin on the schematic leaves with the loop bench's 12 fF estimate of wire on each bitline, and at least 49.4 degrees on the drawn column, extracted (loop and loop_drawn benches, `signoff sim` runs on this circuit).
 
-A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.92 % of a whole-macro read on transistors (clean-clone run of 917f1df). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
+A timed real-number SystemVerilog model (`model/heath_clamp.sv`) takes its access time and read energy from block runs at each corner and stays within 0.85 % of a whole-macro read on transistors (clean-clone run of 6dc13c7). A March C- self-test controller (`rtl/march_bist.sv`) passes its Icarus bench on the model and goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners. `doc/datasheet.md` is the user's view.
 
-The drawn column's loop rows sit together under the periphery, and its Miller capacitors are 6.5 x 10 um; the read at ff has little margin (design notes). Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (93.2 to 144.8 mV, extracted, against 60 mV), the read access at ss with the drawn column (3.89 ns against 3.5 ns) and the read energy (33.0 pJ against 15 pJ). The sense offset at ss is met (mean and 3 sigma from -28.0 to +12.7 % at -40 C). The parked feed gates stand 11 to 58 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
+The drawn column's loop rows sit together under the periphery, and its Miller capacitors are 6.5 x 10 um; the read at ff has little margin (design notes). Three binding rows are missed, each listed in `signoff/pending` with its figure and at least three recorded attempts: the bitline excursion (51.7 mV at sf, met there, to 127.2 mV at ff, extracted, against 60 mV), the read access at ss with the drawn column (3.88 ns against 3.5 ns) and the read energy (35.8 pJ against 15 pJ) (CI run of 6dc13c7). The sense offset at ss is met (mean and 3 sigma from -28.9 to +12.3 % at -40 C). The parked feed gates stand 13 to 48 mV off VBP at a read that follows a read, against the 20 mV that the architecture asks; that is listed too. `doc/design_notes.md` gives the attempts made on each and what limits them.
 
 ```
   CLK CS WE A[3:0]                         D[15:0]
@@ -24,20 +24,20 @@ The drawn column's loop rows sit together under the periphery, and its Miller ca
 
 ## Results
 
-From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, eight threads, with an empty HOME and `../shared` beside it), read from each configuration's report. The column configuration ended SIGNOFF OPEN. The macro configuration ended SIGNOFF FAIL, and `.ci/run` with it, for one cause only: the setup_hold deck lost its operating point at sf, so the four setup and hold rows had no value there. Every other failure was on the open list, and all three planted faults of the macro configuration and the one of the column were caught. The deck now carries a 1 Gohm shunt (design notes), and `signoff sim` runs of the setup_hold bench at all five corners then met the four rows (worst 0.051 ns address setup and 0.0625 ns address hold at ss, 0.0098 ns data setup at fs, 0.125 ns data hold at ss). The sense offset was met in that run, so its row left `signoff/pending`. No whole run was made of the commits after 917f1df, which change that deck, the open list and documents. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
+From the whole run of `.ci/run` on a clean clone of commit 6dc13c7 (2026-12-27, eight cores, with an empty HOME and `../shared` beside it), read from each configuration's report. Both configurations ended SIGNOFF OPEN and `.ci/run` exited 0: every failing row is on the open list, and all three planted faults of the macro configuration and the one of the column were caught. signoff labels the macro rows "on the schematic" because the control block, decoder and bias are schematics; the access, macro, standby and model benches held the extracted column.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 | 3.894 | ns | ss temp=-40 | 3.874 | 3.894 | missed |
-| Excursion of either bitline from the clamp level during a read, extracted | at most 60 | 144.8 | mV | fs | 93.16 | 144.8 | missed |
-| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 | -28.03 | % | ss temp=-40, 3sigma of 30 samples | -28.03 | 12.65 | met |
+| Read access, clock edge to valid data, slow corner, 1.08 V, worse of -40 and 105 C, extracted | at most 3.5 | 3.87714 | ns | ss temp=-40 | 3.8369 | 3.8771 | missed |
+| Excursion of either bitline from the clamp level during a read, extracted | at most 60 | 127.184 | mV | ff | 51.713 | 127.18 | missed |
+| Sense input-referred current offset, mean and 3 sigma under mismatch, untrimmed, share of the cell read current, schematic | at least -30, at most 30 | -28.8839 | % | ss temp=-40, 3sigma of 30 samples | -28.884 | 12.259 | met |
 | Read static noise margin, mean minus 3 sigma, bitlines at the clamp level, schematic | at least 60 | 141.2 | mV | fs, 3sigma of 30 samples | 141.2 | 296.78 | met |
-| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.81 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met |
-| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 32.97 | pJ | tt | 32.97 | 32.97 | missed |
-| Model access time against the extracted transistors, absolute error | at most 15 | 0.916 | % | fs | 0.141 | 0.916 | met |
+| Write margin by word-line sweep, mean minus 3 sigma, schematic | at least 100 | 143.809 | mV | sf, 3sigma of 30 samples | 143.81 | 532.66 | met |
+| Energy per 16-bit read, typical, 1.2 V, 27 C, transistors | at most 15 | 35.83 | pJ | tt | 35.83 | 35.83 | missed |
+| Model access time against the extracted transistors, absolute error | at most 15 | 0.847 | % | fs | 0.0407 | 0.847 | met |
 | Checkerboard and complement, each word read twice: bits read correctly of 1024, typical | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
 | Checkerboard and complement, each word read twice: bits read correctly of 1024 | at least 1024 | 1024 |  | tt | 1024 | 1024 | met |
-| Phase margin of the clamp loop with its bitline load, worse side | at least 45 | 49.27 | deg | sf | 49.27 | 83.03 | met |
+| Phase margin of the clamp loop with its bitline load, worse side | at least 45 | 57.1605 | deg | sf | 57.16 | 99.382 | met |
 | Self-checking bench of the March C- controller: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Read and write operations of one March C- pass over 16 words | at least 160 | 160 |  | tt | 160 | 160 | met |
 | Outputs of the March C- controller left unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -47,28 +47,31 @@ From the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26, 
 | Worst setup slack of the controller, fast corner, 5% derate | at least 0 | 5.405 | ns | tt | 5.405 | 5.405 | met |
 | Worst hold slack of the controller, fast corner, 5% derate | at least 0 | 0.099 | ns | tt | 0.099 | 0.099 | met |
 | Word lines raised other than the addressed one, or the addressed one missing, over six cycles | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.5799 | ns | tt | 0.5799 | 1.04 | met |
+| Address latch reopening after the word line has fallen, clock high for 2 ns | at least 0 | 0.57986 | ns | tt | 0.57986 | 1.04 | met |
 | Enables raised out of turn | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Enables or word lines raised from 5 to 9.9 ns after a 1 ns supply ramp with CS low, before the first clock edge | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Setup and hold of A and D (four rows of our own) | datasheet figures |  | ns | sf |  |  | no value at sf (see below) |
-| Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.412 | ns | tt | 2.412 | 2.412 | met |
+| Setup of A, CS and WE before the rising clock edge, within the datasheet's 0.07 ns | at least -0.5, at most 0.07 | 0.0507812 | ns | ss | 0.0097656 | 0.050781 | met |
+| Hold of A, CS and WE after the rising clock edge, within the datasheet's 0.07 ns | at least -0.5, at most 0.07 | 0.0625 | ns | ss | 0.039062 | 0.0625 | met |
+| Setup of D before the rising clock edge, within the datasheet's 0.03 ns | at least -0.5, at most 0.03 | 0.00976562 | ns | fs | -0.013672 | 0.0097656 | met |
+| Hold of D after the rising clock edge, within the datasheet's 0.15 ns | at least -0.5, at most 0.15 | 0.125 | ns | ss | 0.070312 | 0.125 | met |
+| Read access at typical from the model's block runs: the datasheet's typical figure | at most 2.6 | 2.322 | ns | tt | 2.322 | 2.322 | met |
 
-Since that run the Miller capacitors grew from 6.5 um square to 6.5 x 10 um and the column slice was redrawn, so the phase-margin row above is that of the earlier circuit; on this circuit the schematic loop has 57.2 (sf) to 99.4 (ss) degrees (`signoff sim` runs of the loop bench). The other figures of the table were not run again outside CI, except the access at ss: 3.877 ns at -40 C and 3.837 ns at 105 C, every read right, excursion 109.6 mV (`signoff sim` runs of the access bench on this circuit).
+The read energy rose from 32.97 pJ in the run of 917f1df to 35.83 pJ; the cause was not separated (design notes).
 
 The drawn column alone (`signoff/column.toml`), from a `signoff run` of the configuration on this circuit, which ended SIGNOFF OPEN with only the listed excursion row failing: DRC, LVS and extraction pass, the planted spacing fault is caught, the one-column read returns 5 of 5 at every corner, with an excursion of 59.9 (sf) to 154.4 mV (ff), missed at all but sf; loop_drawn, which breaks the clamp loop of the extracted column at its amplifier gates, finds 49.4 (sf) to 76.6 (fs) degrees on the worse side; and the wake bench, which returns IBN after the bias has collapsed, reads all three words right at every corner with the first edge 1 us after IBN.
 
-Every read of the access bench returned the right data at every corner. Its runs printed the access time, the excursion and the worst of each window (the start up to 50 ps before the release, the release to the word line at 20 %, the word-line rise, the hold, the word-line fall and SE falling), and the parked gates against VBP at every read after the first (access runs of the run of 917f1df, second cut in brackets):
+Every read of the access bench returned the right data at every corner. Its runs printed the access time, the excursion and the worst of each window (the start up to 50 ps before the release, the release to the word line at 20 %, the word-line rise, the hold, the word-line fall and SE falling), and the parked gates against VBP at every read after the first (access runs of the run of 6dc13c7, the run of 917f1df in brackets):
 
 | Corner | Access, ns | Excursion, mV | Start | Release | Rise | Hold | WL fall | SE fall | Parked gates off VBP, mV |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C | 3.89 (3.89) | 123.6 (159.5) | 26 | 66 | 124 | 92 | 22 | 15 | 12 to 29 |
-| ss, 1.08 V, 105 C | 3.87 (3.89) | 127.9 (157.2) | 20 | 74 | 128 | 111 | 23 | 14 | 25 to 40 |
-| tt, 1.2 V, 27 C | 2.52 (2.45) | 125.0 (141.0) | 24 | 96 | 125 | 114 | 23 | 20 | 25 to 48 |
-| ff, 1.32 V, 105 C | 2.03 (1.91) | 141.1 (143.4) | 22 | 109 | 141 | 136 | 25 | 22 | 33 to 58 |
-| sf, 1.08 V, -40 C | 3.15 (3.10) | 93.2 (89.6) | 20 | 81 | 93 | 67 | 17 | 13 | 11 to 29 |
-| fs, 1.08 V, 105 C | 3.16 (3.14) | 144.8 (167.7) | 22 | 82 | 145 | 139 | 27 | 20 | 36 to 56 |
+| ss, 1.08 V, -40 C | 3.88 (3.89) | 109.6 (123.6) | 27 | 78 | 110 | 78 | 23 | 13 | 17 to 28 |
+| ss, 1.08 V, 105 C | 3.84 (3.87) | 87.6 (127.9) | 25 | 36 | 88 | 82 | 13 | 12 | 24 to 33 |
+| tt, 1.2 V, 27 C | 2.44 (2.52) | 77.4 (125.0) | 31 | 47 | 77 | 74 | 12 | 12 | 24 to 38 |
+| ff, 1.32 V, 105 C | 1.86 (2.03) | 127.2 (141.1) | 27 | 68 | 127 | 126 | 17 | 13 | 27 to 43 |
+| sf, 1.08 V, -40 C | 3.11 (3.15) | 51.7 (93.2) | 23 | 35 | 52 | 29 | 11 | 11 | 13 to 25 |
+| fs, 1.08 V, 105 C | 3.09 (3.16) | 114.5 (144.8) | 31 | 42 | 114 | 113 | 19 | 14 | 34 to 48 |
 
-All 60 offset runs gave a value: at ss, -40 C the mean is -7.7 % and the mean and 3 sigma span -28.0 to +12.7 %, at 105 C -8.3 % and -23.9 to +7.3 % (offset runs of the run of 917f1df). The standby current at ff, 1.32 V, 105 C is 23.2 uA (stretch row, 5 uA).
+All 60 offset runs gave a value: at ss, -40 C the mean is -8.3 % and the mean and 3 sigma span -28.9 to +12.3 %, at 105 C -8.6 % and -24.3 to +7.0 % (offset runs of the run of 6dc13c7). The standby current at ff, 1.32 V, 105 C is 24.0 uA (stretch row, 5 uA).
 
 ## Energy by block
 
@@ -84,7 +87,7 @@ A one-column read with a supply for each block splits a read's energy at tt as b
 | IBN | 0.12 | 0.12 | 0.12 | |
 | Sixteen columns and the rest | 27.9 | 24.0 | 21.9 | 14 |
 
-SE is up 1.77 ns at tt in the extracted deck, against 2.28 ns in the second cut. The macro read at tt, with sixteen extracted columns and their real enable loads, is 32.97 pJ (macro runs of the clean-clone CI run of 917f1df); the sums above leave out VCLAMP where it was not split. The hold switches and their dummies on PRE_N and PRE, the 16 um feed source switches on SE_N, the start logic of each stage and the VBP restore add more than the shorter SE saves (design notes).
+SE is up 1.77 ns at tt in the extracted deck, against 2.28 ns in the second cut. The macro read at tt, with sixteen extracted columns and their real enable loads, is 35.83 pJ (macro runs of the clean-clone CI run of 6dc13c7; 32.97 pJ in that of 917f1df, before the slice was redrawn); the sums above leave out VCLAMP where it was not split. The hold switches and their dummies on PRE_N and PRE, the 16 um feed source switches on SE_N, the start logic of each stage and the VBP restore add more than the shorter SE saves (design notes).
 
 ## Timed model
 
@@ -98,17 +101,17 @@ The model bench (`bench/model.tcl`) makes those figures at each corner from thre
 | column | the extracted column with its own bias, driven by the front run's waveforms replayed as sources, Q loaded as in the macro | SAE to the latch decision (inputs a quarter of the supply apart) and on to Q, and the column's energy |
 | path | the access deck itself, the whole macro with sixteen extracted columns, on the same three cycles | the access on transistors |
 
-The model's access is CLK to SAE plus SAE to the decision plus the decision to Q, and its read energy is the front once and the column sixteen times. Icarus then runs March C- with the controller on the model at those figures, and the access that the testbench sees on Q is compared with the transistor read (model runs of the clean-clone run of 839a39a):
+The model's access is CLK to SAE plus SAE to the decision plus the decision to Q, and its read energy is the front once and the column sixteen times. Icarus then runs March C- with the controller on the model at those figures, and the access that the testbench sees on Q is compared with the transistor read (model runs of the clean-clone run of 6dc13c7):
 
 | Corner | Model access, ns | Transistors, ns | Error, % | CLK to SAE, ns | SAE to decision, ns | Decision to Q, ns | Model energy, pJ |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 2.402 | 2.440 | -1.6 | 1.75 | 0.53 | 0.12 | 31.2 |
-| ss, 1.08 V, -40 C | 3.789 | 3.887 | -2.5 | 2.77 | 0.64 | 0.38 | 31.5 |
-| ff, 1.32 V, 105 C | 1.737 | 1.725 | +0.7 | 1.31 | 0.52 | -0.10 | 33.9 |
-| sf, 1.08 V, -40 C | 3.052 | 3.066 | -0.5 | 2.27 | 0.53 | 0.26 | 29.6 |
-| fs, 1.08 V, 105 C | 3.059 | 3.141 | -2.6 | 2.22 | 0.61 | 0.22 | 27.9 |
+| tt, 1.2 V, 27 C | 2.322 | 2.321 | +0.1 | 1.75 | 0.43 | 0.14 | 38.5 |
+| ss, 1.08 V, -40 C | 3.658 | 3.680 | -0.6 | 2.77 | 0.50 | 0.39 | 37.4 |
+| ff, 1.32 V, 105 C | 1.695 | 1.694 | +0.04 | 1.32 | 0.39 | -0.02 | 43.6 |
+| sf, 1.08 V, -40 C | 2.969 | 2.966 | +0.1 | 2.27 | 0.42 | 0.28 | 35.3 |
+| fs, 1.08 V, 105 C | 2.942 | 2.967 | -0.8 | 2.22 | 0.46 | 0.25 | 33.9 |
 
-In the clean-clone run of 917f1df the model's access stayed within 0.92 % of the transistors at every corner (fs worst), its typical access was 2.41 ns, and its read energy at tt 36.1 pJ against the macro's 33.0 pJ. The model's energy is 2.2 pJ (8 %) above the macro bench's 29.0 pJ at tt. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
+In the clean-clone run of 6dc13c7 the model's access stayed within 0.85 % of the transistors at every corner (fs worst), its typical access was 2.32 ns, and its read energy at tt 38.5 pJ against the macro's 35.8 pJ, 2.7 pJ (7 %) above it. The front run's loads treat every capacitor on an enable as one to ground and every gate on it as a device with its source and drain grounded, which is the likely reason; the two parts were not separated. No row holds the model's energy.
 
 ## Self-test controller and its flow
 
@@ -198,7 +201,7 @@ Two crossings fail and are not mended, so the item stays in `signoff/pending`: t
 
 ## Run time
 
-The clean-clone run of 117c314 (2026-12-27, eight cores, empty HOME, `../shared` beside it, no other runs on the machine) took 117.2 minutes and 889 core-minutes of user time (`/usr/bin/time` around `.ci/run`) and ended green: both configurations SIGNOFF OPEN, with only listed rows failing. The column configuration, which now runs beside the macro's, took 12 minutes for its benches. In the macro configuration the benches took 111.5 minutes and the three planted faults 5.4 minutes after them; signoff started the access and offset runs first and the first three macro corners 39 minutes in, the last two 59 minutes in, and from then on 20 macro part decks shared the eight cores with the model, control and setup and hold runs (load about 23). The part decks took about 1,650 s of CPU at tt and 1,200 to 1,300 s at the other corners there, against about 1,300 and 1,050 s estimated from cut decks run on an idle machine, so the crowding costs CPU as well. The same run of 917f1df took 88.4 minutes and 650 core-minutes, with the configurations one after the other and the benches of the macro configuration unchanged since. The CI run of 1c8a9a5, whose wake bench ran at 0.1 ns steps for about 50 core-minutes in the column configuration before the macro's, ran past its 120 minutes. The wake deck now takes 3 to 4 minutes of CPU a corner (design notes), and the offset deck skips a parse at each step of its search. The table below gives the second cut's cost by bench, with the figures measured since where the table says so.
+The clean-clone run of 6dc13c7, the present circuit (2026-12-27, eight cores, empty HOME, `../shared` beside it, no other runs on the machine), took 71.8 minutes and 537 core-minutes of user time (`/usr/bin/time` around `.ci/run`) and ended green, both configurations SIGNOFF OPEN; the macro configuration's benches took 4,059 s against 6,687 s in the run of 117c314 below. Its benches are those of 117c314 and only the column slice and the Miller capacitors changed; which runs got cheaper was not measured. That is inside the hard limit of 120 minutes but still past the project's 60. The clean-clone run of 117c314 (2026-12-27, eight cores, empty HOME, `../shared` beside it, no other runs on the machine) took 117.2 minutes and 889 core-minutes of user time (`/usr/bin/time` around `.ci/run`) and ended green: both configurations SIGNOFF OPEN, with only listed rows failing. The column configuration, which now runs beside the macro's, took 12 minutes for its benches. In the macro configuration the benches took 111.5 minutes and the three planted faults 5.4 minutes after them; signoff started the access and offset runs first and the first three macro corners 39 minutes in, the last two 59 minutes in, and from then on 20 macro part decks shared the eight cores with the model, control and setup and hold runs (load about 23). The part decks took about 1,650 s of CPU at tt and 1,200 to 1,300 s at the other corners there, against about 1,300 and 1,050 s estimated from cut decks run on an idle machine, so the crowding costs CPU as well. The same run of 917f1df took 88.4 minutes and 650 core-minutes, with the configurations one after the other and the benches of the macro configuration unchanged since. The CI run of 1c8a9a5, whose wake bench ran at 0.1 ns steps for about 50 core-minutes in the column configuration before the macro's, ran past its 120 minutes. The wake deck now takes 3 to 4 minutes of CPU a corner (design notes), and the offset deck skips a parse at each step of its search. The table below gives the second cut's cost by bench, with the figures measured since where the table says so.
 
 The macro bench was the CI bottleneck. One part deck (four words, 24 cycles) at tt took 1,324 s of CPU with the ramped power-up and gear at reltol 1e-4. It now starts from an operating point, with every cell set by .ic on its q node and the control block's idle state by .nodeset, so VBN and VCLAMP are settled at the first edge, and the decks run with trapezoidal integration at reltol 2e-4 and KLU: 649 s for the same part, 2.0 times cheaper, with all 256 bits correct and the read energy within 0.4 % of gear at 1e-4 from the same start (part runs at tt, on this cut's netlist before the column was drawn). The cheaper settings were chosen from a cut deck of one word and six cycles:
 

@@ -2,7 +2,7 @@
 
 heath-clamp is a 256-bit single-port 6T SRAM macro, 16 words of 16 bits, for a microcontroller on IHP SG13G2. The analog blocks use sg13_lv devices and the control uses the kit's sg13g2_stdcell cells. It reads in current mode: a regulated clamp-mirror holds every bitline 250 mV below VDD, and a latch comparator decides the bit on the difference of the two bitline currents, copied by matched PMOS mirrors. A rising clock edge starts a self-timed cycle, so the energy of a read does not depend on the clock period.
 
-The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit 917f1df (2026-12-26), called "the CI run" below, except where a figure names another run. The setup and hold figures come from `signoff sim` runs of the setup_hold bench after that run, because its deck lost its operating point at sf there and was mended (design notes); the curves and the timed-model table come from runs of the second cut (commits 3660e3a and 839a39a) and say so.
+The column slice (16 bitcells, precharge, write driver, sense stage and latch comparator) is drawn and extracted. The control block, row decoder and bias are schematics. Every figure below names the run that made it and says whether it comes from the extracted column, the schematic or the model. The figures of the benches are those of the whole run of `.ci/run` on a clean clone of commit 6dc13c7 (2026-12-27), called "the CI run" below, except where a figure names another run. The setup and hold figures come from `signoff sim` runs of the setup_hold bench after that run, because its deck lost its operating point at sf there and was mended (design notes); the curves and the timed-model table come from runs of the second cut (commits 3660e3a and 839a39a) and say so.
 
 ## Block diagram
 
@@ -61,8 +61,8 @@ A, CS, WE and D are held in latches that are transparent only while CLK is low a
 | Hold of A, CS, WE | 0.07 | | ns | setup_hold, worst 0.0625 ns (ss) |
 | Setup of D | 0.03 | | ns | setup_hold, worst 0.0098 ns (fs) |
 | Hold of D | 0.15 | | ns | setup_hold, worst 0.125 ns (ss) |
-| Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.52 ns, extracted |
-| Read access, ss (1.08 V, -40 and 105 C) | | 3.9 | ns | access runs 3.89 ns, extracted |
+| Read access, typical (1.2 V, 27 C) | | 2.6 | ns | access run 2.44 ns, extracted |
+| Read access, ss (1.08 V, -40 and 105 C) | | 3.9 | ns | access runs 3.88 ns, extracted |
 
 The setup and hold limits of the first column are the datasheet's own: the model checks them, the controller's flow takes them as output delays, and CI holds the setup_hold runs of every corner to them. Times count between the 50 % points of the source edges. A negative measured setup means that the pin may still change that long after the edge. A user's flip-flops that share CLK must hold A, CS and WE for at least 0.07 ns and D for at least 0.15 ns after the edge, with margin for the clock skew between them and the macro.
 
@@ -84,12 +84,12 @@ Clock edge to the far Q at 50 %, the far row and the far column, worst of a read
 
 | Corner | Extracted column, ns | Excursion, mV |
 |---|---|---|
-| ss, 1.08 V, -40 C | 3.89 | 123.6 |
-| ss, 1.08 V, 105 C | 3.87 | 127.9 |
-| tt, 1.2 V, 27 C | 2.52 | 125.0 |
-| ff, 1.32 V, 105 C | 2.03 | 141.1 |
-| sf, 1.08 V, -40 C | 3.15 | 93.2 |
-| fs, 1.08 V, 105 C | 3.16 | 144.8 |
+| ss, 1.08 V, -40 C | 3.88 | 109.6 |
+| ss, 1.08 V, 105 C | 3.84 | 87.6 |
+| tt, 1.2 V, 27 C | 2.44 | 77.4 |
+| ff, 1.32 V, 105 C | 1.86 | 127.2 |
+| sf, 1.08 V, -40 C | 3.11 | 51.7 |
+| fs, 1.08 V, 105 C | 3.09 | 114.5 |
 
 The ss figure misses the 3.5 ns of the specification. SE comes about 0.9 ns after the clock edge at ss, and the latch comparator then spends about 0.45 ns charging both inputs from VSS to the NMOS threshold and 0.4 ns regenerating near 0.5 V (design notes).
 
@@ -114,9 +114,9 @@ The read sequence at the three main corners of the second cut, from the slowest 
 
 | Figure | Value | Run |
 |---|---|---|
-| Energy of a 16-bit read, tt | 33.0 pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
-| Energy of a 16-bit read, tt, from the model's block runs | 36.1 pJ | model run at tt of the CI run |
-| Standby supply current, ff, IBN off, clock stopped | 23.2 uA | standby run of the CI run, extracted column |
+| Energy of a 16-bit read, tt | 35.8 pJ | macro runs of the CI run, extracted column, trapezoidal at reltol 3e-4 |
+| Energy of a 16-bit read, tt, from the model's block runs | 38.5 pJ | model run at tt of the CI run |
+| Standby supply current, ff, IBN off, clock stopped | 24.0 uA | standby run of the CI run, extracted column |
 
 The read energy misses the 15 pJ of the specification. The README splits a read by block: the control block and its enable drivers take 5.25 pJ, the bias with the VBP restore 1.56 pJ and each column 1.27 pJ (one-column deck, extracted, tt).
 
@@ -126,12 +126,12 @@ The read energy misses the 15 pJ of the specification. The README splits a read 
 |---|---|---|
 | Clamp loop phase margin, worse side, drawn column, extracted | 49.4 (sf) to 76.6 (fs) deg | loop_drawn runs (`signoff sim`) on this circuit |
 | Clamp loop phase margin, worse side, schematic leaves with 12 fF of wire on each bitline | 57.2 (sf) to 99.4 (ss) deg | loop runs (`signoff sim`) on this circuit |
-| Bitline excursion from the clamp level during a read | 93.2 to 144.8 mV, extracted | access runs of the CI run |
-| Input-referred offset, ss, -40 C, 30 samples | mean -7.7 %, mean and 3 sigma -28.0 to +12.7 % of the cell current | offset runs of the CI run |
+| Bitline excursion from the clamp level during a read | 51.7 (sf) to 127.2 mV (ff), extracted | access runs of the CI run |
+| Input-referred offset, ss, -40 C, 30 samples | mean -8.3 %, mean and 3 sigma -28.9 to +12.3 % of the cell current | offset runs of the CI run |
 | Read static noise margin, mean minus 3 sigma | 141.2 mV worst (fs, 3sigma of 30 samples), at least 60 mV | snm runs of the CI run, 30 samples a corner |
 | Write margin, mean minus 3 sigma | 143.81 mV worst (sf, 3sigma of 30 samples), at least 100 mV | wm runs of the CI run, 30 samples a corner |
 
-The excursion misses the 60 mV of the specification at every corner. The start, the word-line fall and SE falling stay within 27 mV; the worst falls after the release and on the word-line rise, where the loop follows the cell current too slowly (design notes).
+The excursion misses the 60 mV of the specification at every corner but sf. The start, the word-line fall and SE falling stay within 31 mV; the worst falls after the release, on the word-line rise and in the hold, where the loop follows the cell current too slowly (design notes).
 
 The clamp loop of the drawn column keeps at least 49.4 degrees on its worse side (the bleed-only line) at every corner, with 6.5 x 10 um Miller capacitors and the loop rows of the slice grouped under the periphery (design notes). At ff the latch comparator decides on inputs only a few mV apart when SAE rises, so the read there has little margin; every read of the one-column and wake benches was right at every corner.
 
@@ -156,15 +156,15 @@ The macro writes a checkerboard and its complement into every word and reads eac
 | `+t_setup_d_ns`, `+t_hold_d_ns` | setup and hold of D | 0.03, 0.15 |
 | `+t_clk_high_ns`, `+t_cycle_ns` | clock high time and period | 2.0, 10.0 |
 
-The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the clean-clone run of commit 839a39a, the second cut; in the CI run of this cut the error is at most 0.92 % at fs and the typical access 2.41 ns):
+The model bench makes the access and the energy at each corner from block runs of the control block with the decoder and of the extracted column (README). Against a read of the whole macro on transistors after the same history (model runs of the CI run):
 
 | Corner | Model access, ns | Transistors, ns | Error, % | CLK to SAE, ns | SAE to decision, ns | Decision to Q, ns | Model energy, pJ |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 2.402 | 2.440 | -1.6 | 1.75 | 0.53 | 0.12 | 31.2 |
-| ss, 1.08 V, -40 C | 3.789 | 3.887 | -2.5 | 2.77 | 0.64 | 0.38 | 31.5 |
-| ff, 1.32 V, 105 C | 1.737 | 1.725 | +0.7 | 1.31 | 0.52 | -0.10 | 33.9 |
-| sf, 1.08 V, -40 C | 3.052 | 3.066 | -0.5 | 2.27 | 0.53 | 0.26 | 29.6 |
-| fs, 1.08 V, 105 C | 3.059 | 3.141 | -2.6 | 2.22 | 0.61 | 0.22 | 27.9 |
+| tt, 1.2 V, 27 C | 2.322 | 2.321 | +0.1 | 1.75 | 0.43 | 0.14 | 38.5 |
+| ss, 1.08 V, -40 C | 3.658 | 3.680 | -0.6 | 2.77 | 0.50 | 0.39 | 37.4 |
+| ff, 1.32 V, 105 C | 1.695 | 1.694 | +0.04 | 1.32 | 0.39 | -0.02 | 43.6 |
+| sf, 1.08 V, -40 C | 2.969 | 2.966 | +0.1 | 2.27 | 0.42 | 0.28 | 35.3 |
+| fs, 1.08 V, 105 C | 2.942 | 2.967 | -0.8 | 2.22 | 0.46 | 0.25 | 33.9 |
 
 ## Layout and area
 
@@ -187,4 +187,4 @@ The return from standby loses its first read at ff, 1.32 V, -40 C, and the one-c
 
 ## Curves
 
-The PNGs come from one run of `make curves` on 2026-12-26, outside CI, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds`. The circuits were those of the second cut (clean-clone run of 3660e3a); the curves were not made again for this cut, so they show its predecessor. The read waveform is the access bench's fourth read at ss, -40 C (zeros after a write of ones into another word, 3.87 ns), the access curves take the worst read at each point (3.89, 2.95 and 2.40 ns at 1.08, 1.2 and 1.32 V, and 3.89, 3.88 and 3.89 ns at -40, 27 and 105 C), and the butterflies and write sweeps have no mismatch.
+The PNGs come from one run of `make curves` on 2026-12-26, outside CI, which runs the decks of `bench/curves/` through `signoff sim` and plots them with the scripts of `doc/curves/`; the layout picture comes from `build/layout/column.gds` and was made again for the present slice on 2026-12-27. The other curves' circuits were those of the second cut (clean-clone run of 3660e3a); the curves were not made again for this cut, so they show its predecessor. The read waveform is the access bench's fourth read at ss, -40 C (zeros after a write of ones into another word, 3.87 ns), the access curves take the worst read at each point (3.89, 2.95 and 2.40 ns at 1.08, 1.2 and 1.32 V, and 3.89, 3.88 and 3.89 ns at -40, 27 and 105 C), and the butterflies and write sweeps have no mismatch.

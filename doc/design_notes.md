@@ -110,7 +110,7 @@ resistors, bleed switches, Miller switches, amplifiers, parks, loads, the
 feed and mirror group, the source switches and the hold switches) and the
 latch, cascodes, local enables and bleeds below them. The bitline trunks
 went from 191 to about 99 um, FG from 131 to 81 um and X from 74 to 34 um,
-and the extracted wiring on BL from 78.7 to 47.8 fF (sf). With the Miller
+and the extracted wiring on BL from 78.7 to 47.8 fF (sf) with the first trunk table; with the table now drawn (below) BL has 64.3 fF, BLB 58.6 fF as before, FG 49.0 fF and X 23.4 fF against 38.2 fF. With the Miller
 capacitor still 6.5 um square the worse side had 36.9 degrees at sf and
 36.4 at ff (`signoff sim` runs of loop_drawn): the loop's unity-gain
 frequency rose with the lighter nodes as much as its second pole. Scratch
@@ -141,6 +141,16 @@ too small' on CLK at ss. When SAE rises at ff, the latch inputs of the drawn
 slice are within 3 mV of each other and those of the slice of 741f2bf within
 2 mV (scratch runs of the ff deck), so which reads survive at ff depends on
 small kicks: the read at ff has little margin, and that is not mended here.
+
+**The redrawn slice costs about 2.9 pJ a read.** In the clean-clone CI run of
+6dc13c7 the macro read at tt took 35.83 pJ, against 32.97 pJ in the run of
+917f1df; the model's block runs give 38.5 pJ. The rise was not split by
+block. Candidates, none measured: the larger Miller capacitors, whose CN
+plates follow FG; the enable trunks that now cross the loop rows (SEL_N
+127 um against 36 um, SE_N 131 um against 66 um); and the mirror drains'
+wiring (47 fF against 16 fF on MD, extracted, sf). The same run took 71.8
+minutes and 537 core-minutes against 117.2 and 889 for 117c314, with the
+same benches and settings; which decks got cheaper was not measured.
 
 ## Return from standby
 
