@@ -488,11 +488,12 @@ proc finger {name {count 1}} {
     return [list [expr {double($w) / $count}] $l]
 }
 
-# slice, from the bottom edge up: latch, cascodes, local enables and source
-# switches, the clamp loops (tails, bleeds, Miller switches, amplifiers, parks,
-# loads, feed and mirror group), the precharge hold switches, periphery, array.
-# The loop rows sit together under the periphery, so that the bitline, feed
-# gate and diode node trunks span the loop rows only.
+# slice, from the bottom edge up: latch, cascodes, local enables, bleeds, then
+# the clamp-loop rows (tails and nulling resistors, bleed switches, Miller
+# switches, amplifiers, parks, loads, feed and mirror group), the source
+# switches, the precharge hold switches, periphery and array. The loop rows sit
+# together under the periphery, so that the bitline, feed gate and diode node
+# trunks span the loop rows only.
 set bottom 0
 set cursor [expr {$bottom + 0.3}]
 
@@ -615,6 +616,7 @@ row p [list \
     [list p {*}[finger M6 2] {VCLAMP PRE_N BLB PRE_N VCLAMP}] \
     [list p {*}[finger M8] {BL PRE BL}] \
     [list p {*}[finger M8] {BLB PRE BLB}] {tie}]
+
 # periphery and array
 set junction [expr {$cursor + 0.1}]
 set y0 [expr {$cursor + 0.6}]
